@@ -1,0 +1,43 @@
+Macro start-up: PTAT core after a supply ramp with en high, and after an en edge with the supply up
+.include spice/passives.spice
+.include spice/rtps.spice
+.include spice/timeslotcanceller.spice
+
+* supply ramp over 1 us, en follows the supply
+vramp vdd_ramp 0 pwl(0 0 1u {vdd})
+ren_ramp vdd_ramp en_ramp 100
+xramp tx_ramp txo_ramp lna_ramp vg_ramp vp_ramp en_ramp vdd_ramp 0 timeslotcanceller
+rtx_ramp tx_ramp 0 50
+rtxo_ramp txo_ramp 0 50
+rlna_ramp lna_ramp 0 50
+rvg_ramp vg_ramp 0 1k
+rvp_ramp vp_ramp 0 1k
+
+* en edge at 20 ns with the supply up
+vedge vdd_edge 0 {vdd}
+ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
+ren_edge en_src en_edge 100
+xedge tx_edge txo_edge lna_edge vg_edge vp_edge en_edge vdd_edge 0 timeslotcanceller
+rtx_edge tx_edge 0 50
+rtxo_edge txo_edge 0 50
+rlna_edge lna_edge 0 50
+vvg vg_src 0 0.6
+rvg_edge vg_src vg_edge 1k
+vvp vp_src 0 0.6
+rvp_edge vp_src vp_edge 1k
+
+.options method=gear reltol=1e-4
+
+.control
+save @q.xramp.xbias.xq1.qnpn13g2[ic] @q.xedge.xbias.xq1.qnpn13g2[ic]
+tran 0.1n 1.2u 0 0.5n
+meas tran core_ramp find @q.xramp.xbias.xq1.qnpn13g2[ic] at=1.2u
+meas tran core_edge find @q.xedge.xbias.xq1.qnpn13g2[ic] at=220n
+let core_ramp_ua = core_ramp*1e6
+let core_en_ua = core_edge*1e6
+let core_ua = min(core_ramp_ua, core_en_ua)
+echo "core_ramp_ua = $&core_ramp_ua"
+echo "core_en_ua = $&core_en_ua"
+echo "core_ua = $&core_ua"
+.endc
+.end

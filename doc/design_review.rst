@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was drawn, and a second
+reading of the plan added four cases on the measurements and the power-down path. Each row
+gives the failing case, its severity, the fix taken into the design and the run that covers it.
+Rows 1 to 11 come from the first review and rows 12 to 15 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With all four hybrid arms at 50 ohm the ring splits unevenly at 28 GHz, and equal loads
+       swinging by 60 degrees either way move the output phase by only about 10 degrees.
+     - serious
+     - Two arms at Z0/sqrt(2) (201 pH), two at Z0 (284 pH), 274 fF at each node.
+     - ``hybrid`` bench (split and quadrature at 28 GHz) and ``rtps`` bench (phase range at every
+       corner), rows ``hybrid_split``, ``rtps_range``
+   * - 2
+     - A purely PTAT bias on rppd leaves 71 % of the typical current at -40 C on the slow corner,
+       so the buffer compresses near -12.8 dBm.
+     - serious
+     - RF stage currents are a PTAT share plus a Vbe/R share, flat within 10 %; the buffer runs
+       at 4 mA.
+     - ``p1db_slow``; ``bias`` bench row ``bias_flat``
+   * - 3
+     - With -10 dB coupling and the null at half the VGA current the noise floors alone exceed
+       290 K.
+     - serious
+     - Coupler at -6 dB, VGA Q1 at 3.5 mA, null near 0.6 of the Q1 current, injection tank loss
+       of at least 1.9 kohm.
+     - ``noise_added`` at every corner; the noise bench prints each block's share
+   * - 4
+     - Currents sized for compression with PTAT scaling need about 11.8 mA at typical.
+     - serious
+     - Flat stage currents: VGA 3.5 mA, buffer 4.0 mA, bias 0.5 mA.
+     - ``idd_on``
+   * - 5
+     - With the null at mid range the VGA has only 5.9 dB above it, which the slow and hot corner
+       uses up, so the search stops at vgain = 0 with about 20 dB of cancellation.
+     - serious
+     - Null near 0.6 of the Q1 current at typical, gain set by degeneration; the search prints the
+       controls at the null and their distance to the box edge.
+     - ``cancel_corners``; nullsearch prints ``edge_distance_v`` at every corner
+   * - 6
+     - With en low the core collapses and the PMOS gate line drifts to about 0.5 V, so each mirror
+       drives about 1 mA into its replica.
+     - serious
+     - sg13_hv switches pull every PMOS gate line to vdd and every NMOS gate line to gnd.
+     - ``idd_off``; the supply bench prints each mirror output with en low
+   * - 7
+     - The port mu row is close to 1/abs(S22) for a nearly unilateral two-port, so it cannot see a
+       negative resistance on an inner net.
+     - serious
+     - A second row on the RMS left on the inner RF nets after an enable edge.
+     - ``stability_inner``
+   * - 8
+     - A divider from vgain and vdd slides the steering window by about 91 mV over the supply
+       range, leaving 12 dB of range at 1.62 V and 85 C.
+     - moderate
+     - The Q3 base is the cascode bias plus a vgain-controlled offset.
+     - ``vga`` bench, row ``vga_range`` at every corner
+   * - 9
+     - A 250 ns wake-up run judged the first edge against a reference taken after the second
+       edge.
+     - moderate
+     - 400 ns run with each edge judged in its own window.
+     - ``wakeup``
+   * - 10
+     - Four bias time constants do not settle the steering split to 10 %, and the HBT thermal pole
+       was left out of the wake-up budget.
+     - moderate
+     - Seven time constants at the slow corner with tau at most 5 ns, matched RC on the Q2 and Q3
+       bases, thermal pole budgeted.
+     - ``wakeup`` at slow and slow_hot
+   * - 11
+     - A transformer coupler with Q = 12 windings passes at most 79 % of what it takes from the
+       line, so -6 dB coupling costs about 1.8 dB on the line.
+     - moderate
+     - The line loss is stated as at most 2 dB.
+     - ``coupler`` bench, row ``coupler_loss``
+   * - 12
+     - Two wake-up references taken at the same delay after their edges agree even when the gain
+       has a slow tail that repeats after every edge, so a 330 ns settling passes as 33 ns.
+     - serious
+     - Both edges are judged against the gain of a second transient that starts at the enabled
+       operating point with the same controls and corner. The agreement of each window's tail
+       with that reference is printed as ``tail_error_pct``.
+     - ``wakeup``; unit test ``test_tail_that_repeats_after_each_edge_is_caught``
+   * - 13
+     - A vgain-to-current converter fed from vdd keeps drawing tens of microamps with en low when
+       the controls stay at the null, and a bench with vgain at 0 V hides it.
+     - serious
+     - The VGA control interface takes its current from a mirror of the VGA bias line, so it
+       dies with the bias. The supply bench measures power-down at vgain = 0 V, at the null and
+       at 1.2 V and reports the highest.
+     - ``idd_off``; the supply bench prints each of the three
+   * - 14
+     - Nothing ties the cancellation rows to the extracted VGA and rtps_loads, so a null that
+       only the schematic reaches would pass.
+     - serious
+     - Once the two cells are drawn, the models configuration names their layouts, so every
+       cancellation row runs on the macro with both extracted views and with varactor mismatch,
+       and fails when a view is missing.
+     - pending until the layouts exist (``extracted_core``)
+   * - 15
+     - An inner stability transient with a 0.1 ns step damps a 40 GHz growing mode about 160
+       times and reports a quiet circuit.
+     - serious
+     - Trapezoidal integration with a 1 ps maximum step, and a short kick on the supply, the RF
+       input and lna_in after the bias has settled.
+     - ``stability_inner``; tests ``test_growing_loop_fails_the_bench`` and
+       ``test_damped_loop_passes_the_bench``

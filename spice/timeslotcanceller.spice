@@ -1,0 +1,38 @@
+* timeslotcanceller: 28 GHz transmit-leakage canceller
+
+* Input coupler on the PA-input line: the primary and the two shunt MIMs form a 50 ohm pi
+* section, the secondary gives about -6 dB to the VGA for about 1.8 dB of line loss
+.subckt coupler tx_in tx_out sample gnd
+xline_in tx_in gnd cap_cmim w=5u l=5u
+xwinding tx_in tx_out sample gnd gnd xfmr lp=250p ls=250p k=0.7
+xline_out tx_out gnd cap_cmim w=5u l=5u
+.ends coupler
+
+* Injection transformer: the primary carries the buffer current from vdd, the secondary is a
+* parallel tank at lna_in (1.1 nH, Q = 12, about 2.3 kohm) that passes about 0.16 of it
+.subckt injection collector supply lna_in gnd
+xwinding supply collector lna_in gnd gnd xfmr lp=225p ls=1.1n k=0.25
+xtank lna_in gnd cap_cmim w=3.9u l=3.9u
+.ends injection
+
+* Phase trim: a lumped 50 ohm quarter-wave section that puts the antiphase point of the
+* duplexer leakage near the middle of the RTPS range
+.subckt trim in out gnd
+xshunt_in in gnd cap_cmim w=8.45u l=8.45u
+xseries in out gnd coil l=284p
+xshunt_out out gnd cap_cmim w=8.45u l=8.45u
+.ends trim
+
+.subckt timeslotcanceller tx_in tx_out lna_in vgain vphase en vdd gnd
+xbias en vdd gnd ivga ibuf vcas bias
+
+xcoupler tx_in tx_out sample gnd coupler
+xmatch sample vga_in gnd coil l=300p
+xvga vga_in vga_out vgain ivga vcas vdd gnd vga
+xload vdd vga_out gnd coil l=450p
+
+xrtps vga_out rtps_out vphase gnd rtps
+xtrim rtps_out buffer_in gnd trim
+xbuffer buffer_in buffer_out ibuf vcas vdd gnd inj_buffer
+xinjection buffer_out vdd lna_in gnd injection
+.ends timeslotcanceller

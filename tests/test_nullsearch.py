@@ -1,0 +1,104 @@
+import cmath
+import math
+
+import pytest
+
+from timeslotcanceller import nullsearch, spice
+
+NULL = (0.437, 0.733)
+
+
+def residual(gain, phase):
+    """Leakage plus a path whose amplitude falls with vgain and whose phase follows vphase."""
+    path = 2.0 * math.exp(-2.0 * gain) * cmath.exp(1j * 2.2 * phase)
+    target = 2.0 * math.exp(-2.0 * NULL[0]) * cmath.exp(1j * 2.2 * NULL[1])
+    return 1e-3 * (path - target) / abs(target)
+
+
+@pytest.fixture
+def analytic(monkeypatch):
+    calls = []
+
+    def evaluate(env, points, name, enabled=None):
+        calls.append(len(points))
+        rows = []
+        levels = enabled or [1.8] * len(points)
+        for (gain, phase), level in zip(points, levels):
+            value = residual(gain, phase) if level > 0 else 1e-3 + 0j
+            rows.append([gain, phase, value.real, value.imag, 20.0, level])
+        return rows
+
+    monkeypatch.setattr(nullsearch, "evaluate", evaluate)
+    return calls
+
+
+def test_search_finds_a_known_null_within_a_millivolt(analytic):
+    gain, phase, count = nullsearch.search({}, log=lambda text: None)
+    assert abs(gain - NULL[0]) < 1e-3 and abs(phase - NULL[1]) < 1e-3
+    assert count + 2 <= 300
+    assert analytic[0] == 81
+
+
+def test_cancellation_is_off_over_null(analytic):
+    cancel_db, core = nullsearch.cancellation({"vdd": 1.8}, NULL[0] + 2e-4, NULL[1])
+    assert cancel_db > 60
+    assert core == 20.0
+
+
+def test_null_on_the_box_edge_is_reported(monkeypatch):
+    def evaluate(env, points, name, enabled=None):
+        return [[g, p, g + 0.01, 0.0, 20.0, 1.8] for g, p in points]
+
+    monkeypatch.setattr(nullsearch, "evaluate", evaluate)
+    gain, _, _ = nullsearch.search({}, log=lambda text: None)
+    assert gain == 0.0
+
+
+def test_grid_is_clipped_to_the_box():
+    points = nullsearch.grid((1.19, 0.0), 0.02, 5)
+    assert all(0.0 <= g <= 1.2 and 0.0 <= p <= 1.2 for g, p in points)
+    assert len(points) == len(set(points))
+
+
+def fake_run(text):
+    return lambda deck, folder, name, minutes=20: text
+
+
+def test_dead_core_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", fake_run("@pt 0.6 0.6 1e-3 2e-3 0.01 1.8\n"))
+    env = {"header": tmp_path, "netlist": tmp_path, "folder": tmp_path, "vdd": 1.8}
+    with pytest.raises(spice.SimulationError, match="PTAT core"):
+        nullsearch.evaluate(env, [(0.6, 0.6)], "test")
+
+
+def test_disabled_point_does_not_need_the_core(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", fake_run("@pt 0.6 0.6 1e-3 2e-3 0.0 0.0\n"))
+    env = {"header": tmp_path, "netlist": tmp_path, "folder": tmp_path, "vdd": 1.8}
+    assert nullsearch.evaluate(env, [(0.6, 0.6)], "test", enabled=[0.0])[0][2] == 1e-3
+
+
+@pytest.mark.parametrize("text", [
+    "@pt 0.6 0.6 1e-3 2e-3 20.0\n",
+    "@pt 0.6 0.6 nan 2e-3 20.0 1.8\n",
+    "@pt 0.6 0.6 1e-3 x 20.0 1.8\n",
+    "",
+])
+def test_garbled_or_missing_points_fail(monkeypatch, tmp_path, text):
+    monkeypatch.setattr(spice, "run", fake_run(text))
+    env = {"header": tmp_path, "netlist": tmp_path, "folder": tmp_path, "vdd": 1.8}
+    with pytest.raises(spice.SimulationError):
+        nullsearch.evaluate(env, [(0.6, 0.6)], "test")
+
+
+def test_short_output_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", fake_run("@pt 0.6 0.6 1e-3 2e-3 20.0 1.8\n"))
+    env = {"header": tmp_path, "netlist": tmp_path, "folder": tmp_path, "vdd": 1.8}
+    with pytest.raises(spice.SimulationError, match="1 of 2"):
+        nullsearch.evaluate(env, [(0.6, 0.6), (0.7, 0.6)], "test")
+
+
+def test_bench_without_signoff_environment_exits_non_zero(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert nullsearch.main() == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err

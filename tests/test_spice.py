@@ -1,0 +1,55 @@
+import shutil
+
+import pytest
+
+from timeslotcanceller import spice
+
+from conftest import CASES
+
+
+def test_values_are_read_by_name():
+    found = spice.values("gain_db = 2.5\nrange_db=21e0\n", ["gain_db", "range_db"])
+    assert found == {"gain_db": 2.5, "range_db": 21.0}
+
+
+@pytest.mark.parametrize("text", ["gain_db = \n", "gain_db = 2.5dB\n", "other = 1\n"])
+def test_missing_or_garbled_value_fails(text):
+    with pytest.raises(spice.SimulationError):
+        spice.values(text, ["gain_db"])
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector v(lna_in)",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+    "Error on line 12 : xdut ... unknown subckt: timeslotcanceller",
+])
+def test_simulator_errors_are_caught(line):
+    with pytest.raises(spice.SimulationError):
+        spice.check("some text\n" + line + "\n")
+
+
+def test_wrdata_table_is_read():
+    time, waves = spice.table(CASES / "wrdata_two.txt", 2)
+    assert time == [0.0, 1e-12, 2e-12]
+    assert waves[1] == [0.5, 0.6, 0.7]
+
+
+@pytest.mark.parametrize("name", ["wrdata_short_row.txt", "wrdata_garbled.txt", "wrdata_absent.txt"])
+def test_broken_tables_fail(name):
+    with pytest.raises(spice.SimulationError):
+        spice.table(CASES / name, 2)
+
+
+def test_environment_must_come_from_signoff(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(spice.SimulationError, match="names no file"):
+        spice.environment()
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_ngspice_error_in_a_real_run_fails(tmp_path):
+    text = (CASES / "broken_deck.spice").read_text()
+    with pytest.raises(spice.SimulationError):
+        spice.run(text, tmp_path, "broken")

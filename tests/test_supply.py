@@ -1,0 +1,27 @@
+import numpy as np
+import pytest
+
+from timeslotcanceller import supply
+from timeslotcanceller.spice import SimulationError
+
+
+def test_average_of_a_step():
+    time = np.array([0.0, 1e-6, 1e-6 + 1e-12, 2e-6])
+    current = np.array([8e-3, 8e-3, 1e-7, 1e-7])
+    assert supply.average(time, current, 0.2e-6, 0.8e-6) == pytest.approx(8e-3)
+    assert supply.average(time, current, 1.2e-6, 1.8e-6) == pytest.approx(1e-7)
+
+
+@pytest.mark.parametrize("offs", [(0.1e-6, 0.9e-6, 0.3e-6), (0.9e-6, 0.1e-6, 0.3e-6), (0.3e-6, 0.1e-6, 0.9e-6)])
+def test_highest_power_down_current_in_any_order(offs):
+    points = [(0.6, 0.5), (0.0, 0.5), (1.2, 0.5)]
+    results = [(8e-3, off, {"vcas_mv": 1.0}) for off in offs]
+    figures = supply.summarise(points, results)
+    assert figures["idd_off_ua"] == pytest.approx(0.9)
+    assert figures["idd_on_ma"] == pytest.approx(8.0)
+
+
+def test_window_outside_the_run_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(SimulationError):
+        supply.average(time, np.zeros_like(time), 0.5e-6, 1.5e-6)

@@ -1,0 +1,25 @@
+"""RMS left on a node after removing its mean and slope over a window."""
+
+import numpy as np
+
+from .spice import SimulationError
+
+SAMPLES = 20000
+
+
+def detrended_rms(time, wave, start, stop):
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 3:
+        raise SimulationError("inner RMS needs a waveform of three or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise SimulationError("waveform holds a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise SimulationError("time must rise")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise SimulationError(f"window {start:.3g} to {stop:.3g} s is not inside the waveform")
+    fine = np.linspace(start, stop, SAMPLES)
+    values = np.interp(fine, time, wave)
+    slope, offset = np.polyfit(fine - start, values, 1)
+    residual = values - (offset + slope * (fine - start))
+    return float(np.sqrt(np.mean(residual ** 2)))

@@ -1,0 +1,123 @@
+"""Wake-up settling of the complex gain after each enable edge."""
+
+import numpy as np
+
+from .spice import SimulationError
+
+
+def settle_time(centers, gains, edge, end, reference, tolerance=0.1):
+    """Time from edge until the gain stays within tolerance of reference up to end.
+
+    centers are the period centres of the per-period gains. A gain still outside the band
+    in the last period before end counts as the whole window.
+    """
+    centers = np.asarray(centers, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    if centers.shape != gains.shape or centers.ndim != 1:
+        raise SimulationError("period centres and gains do not match")
+    if not np.all(np.isfinite(centers)) or not np.all(np.isfinite(gains)):
+        raise SimulationError("gain data holds a non-finite value")
+    if reference == 0 or not np.isfinite(reference):
+        raise SimulationError("the settled reference gain must be finite and non-zero")
+    if end <= edge:
+        raise SimulationError("the window after the edge is empty")
+    inside = (centers > edge) & (centers < end)
+    if np.count_nonzero(inside) < 2:
+        raise SimulationError("no periods between the edge and the end of its window")
+    error = np.abs(gains[inside] - reference) / abs(reference)
+    window = centers[inside]
+    outside = np.nonzero(error > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == window.size - 1:
+        return end - edge
+    return float(window[last + 1] - edge)
+
+
+def window_mean(centers, gains, start, stop):
+    centers = np.asarray(centers, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    inside = (centers >= start) & (centers <= stop)
+    if not np.any(inside):
+        raise SimulationError(f"no periods between {start:.3g} and {stop:.3g} s")
+    return complex(np.mean(gains[inside]))
+
+
+RISE_1, FALL, RISE_2, END = 10e-9, 160e-9, 260e-9, 400e-9
+REFERENCE_START, REFERENCE_STOP = 20e-9, 40e-9
+STEP = 1.0 / (28e9 * 24)
+
+
+def _deck_body(vdd, gain, phase, data, edges):
+    from . import spice
+
+    if edges:
+        source = (f"ven en_src 0 pwl(0 0 {RISE_1} 0 {RISE_1 + 1e-10} {vdd} {FALL} {vdd} "
+                  f"{FALL + 1e-10} 0 {RISE_2} 0 {RISE_2 + 1e-10} {vdd})")
+        stop = END
+    else:
+        source = f"ven en_src 0 dc {vdd}"
+        stop = REFERENCE_STOP
+    return "\n".join([
+        spice.setup(gain, phase, tone_sin=1),
+        source,
+        ".options method=gear reltol=1e-4",
+        ".control",
+        "save v(tx_in) v(lna_in)",
+        f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",
+        f"wrdata {data} v(tx_in) v(lna_in)",
+        ".endc",
+    ])
+
+
+def measure(env, gain, phase, log=print):
+    """Settling of both enable edges against the gain of the enabled operating point."""
+    from . import spice, tone
+
+    runs = {}
+    for name, edges in (("reference", False), ("edges", True)):
+        data = env["folder"] / f"wakeup_{name}.txt"
+        text = spice.deck(f"wake-up {name}", env, _deck_body(env["vdd"], gain, phase, data.name, edges))
+        spice.run(text, env["folder"], f"wakeup_{name}", minutes=40)
+        time, (wave_in, wave_out) = spice.table(data, 2)
+        runs[name] = tone.gains(time, wave_in, wave_out, 28e9)
+    reference = window_mean(*runs["reference"], REFERENCE_START, REFERENCE_STOP)
+    figures = judge(*runs["edges"], reference)
+    figures["gain_db"] = 20 * np.log10(abs(reference))
+    return figures
+
+
+def judge(centers, gains, reference):
+    """Both rising edges against the enabled reference; the slower one is the figure."""
+    first = settle_time(centers, gains, RISE_1, FALL, reference)
+    second = settle_time(centers, gains, RISE_2, END, reference)
+    tails = [window_mean(centers, gains, stop - 20e-9, stop) for stop in (FALL, END)]
+    tail_error = max(abs(tail - reference) / abs(reference) for tail in tails)
+    return {
+        "settle_ns": 1e9 * max(first, second),
+        "settle_first_ns": 1e9 * first,
+        "settle_second_ns": 1e9 * second,
+        "tail_error_pct": 100 * tail_error,
+    }
+
+
+def main():
+    import sys
+
+    from . import spice
+
+    log = lambda text: print(text, file=sys.stderr)
+    try:
+        env, found = spice.null_point(log)
+        figures = measure(env, found["vgain_null_v"], found["vphase_null_v"], log)
+        figures["core_ua"] = found["core_ua"]
+    except SimulationError as error:
+        print(f"wakeup: {error}", file=sys.stderr)
+        return 1
+    spice.report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
