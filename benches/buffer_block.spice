@@ -30,12 +30,13 @@ let re_a = 0
 let re_b = 0
 let idd_off = 0
 
+* operating point and emitter resistors as built
 op
 let const.iq = (@q.xbuf.xq1a.qnpn13g2[ic] + @q.xbuf.xq1b.qnpn13g2[ic]) * 1000
-let ra = v(xbuf.emit1a) / (@q.xbuf.xq1a.qnpn13g2[ic] + @q.xbuf.xq1a.qnpn13g2[ib])
-let rb = v(xbuf.emit1b) / (@q.xbuf.xq1b.qnpn13g2[ic] + @q.xbuf.xq1b.qnpn13g2[ib])
-let const.re_a = ra
-let const.re_b = rb
+let ie_a = @q.xbuf.xq1a.qnpn13g2[ic] + @q.xbuf.xq1a.qnpn13g2[ib]
+let ie_b = @q.xbuf.xq1b.qnpn13g2[ic] + @q.xbuf.xq1b.qnpn13g2[ib]
+let const.re_a = (v(xbuf.emit1a) - v(xbuf.emit_dc)) / ie_a
+let const.re_b = (v(xbuf.emit1b) - v(xbuf.emit_dc)) / ie_b
 destroy all
 
 foreach freq 27.5e9 28e9 28.5e9
@@ -46,8 +47,10 @@ foreach freq 27.5e9 28e9 28.5e9
   end
   if $freq = 28e9
     let const.gm = mag(i(vsense)) / mag(v(in)) * 1000
-    * Q1 signal current at -21 dBm available (56.4 mV emf) over its bias current
-    let const.swing = 0.0564 * (mag(v(xbuf.emit1a)) / const.re_a + mag(v(xbuf.emit1b)) / const.re_b) / (const.iq / 1000)
+    * Q1 signal current at -21 dBm available (56.4 mV emf) over its bias
+    let ia = mag(v(xbuf.emit1a) - v(xbuf.emit_dc)) / const.re_a
+    let ib = mag(v(xbuf.emit1b) - v(xbuf.emit_dc)) / const.re_b
+    let const.swing = 0.0564 * (ia + ib) / (const.iq / 1000)
   end
   destroy all
 end

@@ -9,9 +9,9 @@ xline_out tx_out gnd cap_cmim w=5u l=5u
 .ends coupler
 
 * Injection transformer: the primary carries the buffer current from vdd, the secondary is a
-* parallel tank at lna_in (1.1 nH, Q = 12, about 2.3 kohm) that passes about 0.16 of it
+* parallel tank at lna_in (1.1 nH, Q = 12, about 2.3 kohm) that passes about 0.13 of it
 .subckt injection collector supply lna_in gnd
-xwinding supply collector lna_in gnd gnd xfmr lp=225p ls=1.1n k=0.25
+xwinding supply collector lna_in gnd gnd xfmr lp=225p ls=1.1n k=0.27
 xtank lna_in gnd cap_cmim w=3.9u l=3.9u
 .ends injection
 
@@ -27,9 +27,9 @@ xshunt_out out gnd cap_cmim w=8.45u l=8.45u
 xbias en vdd gnd ivga ibuf vcas bias
 
 xcoupler tx_in tx_out sample gnd coupler
-xmatch sample vga_in gnd coil l=300p
+xmatch sample vga_in cap_cmim w=12.8u l=12.8u
 xvga vga_in vga_out vgain ivga vcas vdd gnd vga
-xload vdd vga_out gnd coil l=450p
+xload vdd vga_out gnd coil l=700p
 
 xrtps vga_out rtps_out vphase gnd rtps
 xtrim rtps_out buffer_in gnd trim

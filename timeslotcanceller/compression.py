@@ -29,10 +29,10 @@ def p1db(power_dbm, gain_db, drop_db=1.0):
     return float(power[index - 1] + fraction * (power[index] - power[index - 1]))
 
 
-POWERS_DBM = [-32, -20, -16, -14, -13, -12, -11, -10, -9, -8, -6, -4, -2, 0]
-SETTLE = 30e-9
-WINDOW = 4e-9
-STEP = 1.0 / (28e9 * 16)
+POWERS_DBM = [-32, -18, -14, -12, -10, -8, -6, -4, -2, 0]
+SETTLE = 20e-9
+WINDOW = 3e-9
+STEP = 1.0 / (28e9 * 12)
 
 
 def _deck_body(vdd, gain, phase, data, powers):
@@ -66,7 +66,7 @@ def measure(env, gain, phase, powers=POWERS_DBM):
     gain_db = []
     for index, power in enumerate(powers):
         time, (wave,) = spice.table(env["folder"] / f"{data}{index}.txt", 1)
-        _, amplitude = tone.phasors(time, wave, 28e9, SETTLE, SETTLE + WINDOW)
+        _, amplitude = tone.phasors(time, wave, 28e9)
         source = (8 * 50 * 1e-3 * 10 ** (power / 10)) ** 0.5
         gain_db.append(20 * np.log10(np.mean(np.abs(amplitude)) / source))
     return {"p1db_dbm": p1db(powers, gain_db), "gain_db": gain_db[0]}

@@ -28,7 +28,8 @@ def shares(contributions, total):
 
 GROUPS = {
     "bias": "xdut.xbias", "vga": "xdut.xvga", "rtps": "xdut.xrtps", "buffer": "xdut.xbuffer",
-    "coupler": "xdut.xcoupler", "injection": "xdut.xinjection", "tone_source": "rtone",
+    "coupler": "xdut.xcoupler", "injection": "xdut.xinjection", "coils": ("xdut.xmatch", "xdut.xload", "xdut.xtrim"),
+    "tone_source": "rtone",
 }
 
 
@@ -71,10 +72,10 @@ def by_block(found):
     parts = {device for device in devices if "_" in device and device.rsplit("_", 1)[0] in devices}
     totals = devices - parts
     power = {group: 0.0 for group in GROUPS}
-    power["other"] = 0.0
+    power["duplexer"] = 0.0
     for device in totals:
         path = device.split(".", 1)[-1]
-        group = next((group for group, prefix in GROUPS.items() if path.startswith(prefix)), "other")
+        group = next((group for group, prefix in GROUPS.items() if path.startswith(prefix)), "duplexer")
         power[group] += found["onoise_" + device] ** 2
     return power
 

@@ -46,7 +46,7 @@ def window_mean(centers, gains, start, stop):
 
 RISE_1, FALL, RISE_2, END = 10e-9, 160e-9, 260e-9, 400e-9
 REFERENCE_START, REFERENCE_STOP = 20e-9, 40e-9
-STEP = 1.0 / (28e9 * 24)
+STEP = 1.0 / (28e9 * 12)
 
 
 def _deck_body(vdd, gain, phase, data, edges):
