@@ -72,6 +72,34 @@ Phase range with large varactor banks
 Macro
 -----
 
+VGA overdriven by the coupler
+   The first VGA had a high input impedance, so the coupler secondary drove its base with
+   56 mV at a -22 dBm tone instead of the planned 12.6 mV. The macro was 3.6 dB compressed at
+   -12 dBm on the slow corner. The VGA was given an input load and lower RF degeneration, and
+   the buffer more gain.
+
+Path gain short at slow_hot
+   With the input load at 48 ohm and the injection coupling at k = 0.25 the largest path gain
+   was only 2.5 dB above the leakage at typical and below it at slow_hot, where the VGA, the
+   RTPS and the buffer each lose 1 to 2 dB. Raising k to 0.45 restored the gain but gave
+   532 K of added noise at slow_hot, because every source after the VGA then reaches lna_in
+   with more gain while the null moves to a smaller share of the VGA current. The measured
+   steps, all at slow_hot with the null found by the search:
+
+   ============  =====  ===========  ==============
+   VGA input R   k      added noise  vgain at null
+   ============  =====  ===========  ==============
+   48 ohm        0.45   532 K        0.48 V
+   100 ohm       0.30   283 K        0.36 V
+   150 ohm       0.30   276 K        0.44 V
+   200 ohm       0.30   273 K        0.47 V
+   150 ohm       0.25   214 K        0.23 V
+   200 ohm       0.27   235 K        0.38 V
+   ============  =====  ===========  ==============
+
+   The last row was taken: a light VGA input load puts more of the gain ahead of the noisy
+   stages, and k = 0.27 keeps about 2 dB of gain above the leakage at slow_hot.
+
 Null outside the phase range
    The first assembly put the antiphase point of the duplexer leakage about 30 degrees outside
    the RTPS range. A lumped 50 ohm quarter-wave section between the RTPS and the buffer moves

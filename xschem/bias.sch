@@ -211,152 +211,123 @@ C {devices/lab_pin.sym} 1500 1650 0 1 {name=l129 lab=ibuf}
 C {devices/lab_pin.sym} 1500 1710 0 1 {name=l130 lab=gnd}
 T {PTAT 24 % and Vbe/R 76 % of each output
 keep it flat from -40 to 85 C.} 830 1960 0 0 0.16 0.16 {}
-T {Cascode base regulator} 2330 1280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1400 0 0 {name=MQD l=0.7u w=4.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.218p ad=0.609p ps=9.56u pd=4.78u"}
+T {Cascode base shunt} 2330 1280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1400 0 0 {name=MIP l=0.35u w=18.38u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.045p ad=3.045p ps=23.32u pd=23.32u"}
 C {devices/lab_pin.sym} 2420 1370 0 1 {name=l131 lab=vddsw}
 C {devices/lab_pin.sym} 2380 1400 0 0 {name=l132 lab=ptat_f}
-C {devices/lab_pin.sym} 2420 1430 0 1 {name=l133 lab=vref}
+C {devices/lab_pin.sym} 2420 1430 0 1 {name=l133 lab=vcas}
 C {devices/lab_pin.sym} 2420 1400 0 1 {name=l134 lab=vddsw}
-C {sg13g2_pr/npn13G2.sym} 2400 1680 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2420 1650 0 1 {name=l135 lab=vref}
-C {devices/lab_pin.sym} 2380 1680 0 0 {name=l136 lab=vref}
-C {devices/lab_pin.sym} 2420 1710 0 1 {name=l137 lab=gnd}
+T {PTAT source, 175 uA} 2330 1452 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1680 0 0 {name=MBN l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=4.35p ad=2.9p ps=31.74u pd=21.16u"}
+C {devices/lab_pin.sym} 2420 1650 0 1 {name=l135 lab=vddsw}
+C {devices/lab_pin.sym} 2380 1680 0 0 {name=l136 lab=en}
+C {devices/lab_pin.sym} 2420 1710 0 1 {name=l137 lab=vcas}
 C {devices/lab_pin.sym} 2420 1680 0 1 {name=l138 lab=gnd}
-T {Vbe reference, 25 uA} 2330 1732 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1400 0 0 {name=MNP l=0.7u w=1.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.5075p ad=0.5075p ps=4.08u pd=4.08u"}
+T {fast charge, see note} 2330 1732 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1400 0 0 {name=MRP l=0.7u w=0.175u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.05075p ad=0.05075p ps=0.93u pd=0.93u"}
 C {devices/lab_pin.sym} 2720 1370 0 1 {name=l139 lab=vddsw}
-C {devices/lab_pin.sym} 2680 1400 0 0 {name=l140 lab=ptat}
-C {devices/lab_pin.sym} 2720 1430 0 1 {name=l141 lab=ntail}
+C {devices/lab_pin.sym} 2680 1400 0 0 {name=l140 lab=ptat_f}
+C {devices/lab_pin.sym} 2720 1430 0 1 {name=l141 lab=nbias}
 C {devices/lab_pin.sym} 2720 1400 0 1 {name=l142 lab=vddsw}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1680 0 0 {name=MNN l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.16p ad=1.16p ps=8.58u pd=8.58u"}
-C {devices/lab_pin.sym} 2720 1650 0 1 {name=l143 lab=ntail}
-C {devices/lab_pin.sym} 2680 1680 0 0 {name=l144 lab=ntail}
-C {devices/lab_pin.sym} 2720 1710 0 1 {name=l145 lab=gnd}
-C {devices/lab_pin.sym} 2720 1680 0 1 {name=l146 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1400 0 0 {name=MOL1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
-C {devices/lab_pin.sym} 3020 1370 0 1 {name=l147 lab=vddsw}
-C {devices/lab_pin.sym} 2980 1400 0 0 {name=l148 lab=load}
-C {devices/lab_pin.sym} 3020 1430 0 1 {name=l149 lab=load}
-C {devices/lab_pin.sym} 3020 1400 0 1 {name=l150 lab=vddsw}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 1400 0 0 {name=MOL2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
-C {devices/lab_pin.sym} 3320 1370 0 1 {name=l151 lab=vddsw}
-C {devices/lab_pin.sym} 3280 1400 0 0 {name=l152 lab=load}
-C {devices/lab_pin.sym} 3320 1430 0 1 {name=l153 lab=gate}
-C {devices/lab_pin.sym} 3320 1400 0 1 {name=l154 lab=vddsw}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1680 0 0 {name=MO1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.16p ad=1.16p ps=8.58u pd=8.58u"}
-C {devices/lab_pin.sym} 3020 1650 0 1 {name=l155 lab=load}
-C {devices/lab_pin.sym} 2980 1680 0 0 {name=l156 lab=vfb}
-C {devices/lab_pin.sym} 3020 1710 0 1 {name=l157 lab=tail}
-C {devices/lab_pin.sym} 3020 1680 0 1 {name=l158 lab=gnd}
-T {error pair} 2930 1732 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 1680 0 0 {name=MO2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.16p ad=1.16p ps=8.58u pd=8.58u"}
-C {devices/lab_pin.sym} 3320 1650 0 1 {name=l159 lab=gate}
-C {devices/lab_pin.sym} 3280 1680 0 0 {name=l160 lab=vref}
-C {devices/lab_pin.sym} 3320 1710 0 1 {name=l161 lab=tail}
+T {10 % PTAT} 2630 1452 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1400 0 0 {name=MRC l=0.7u w=1.47u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.4263p ad=0.4263p ps=3.52u pd=3.52u"}
+C {devices/lab_pin.sym} 3020 1370 0 1 {name=l143 lab=vddsw}
+C {devices/lab_pin.sym} 2980 1400 0 0 {name=l144 lab=ctat_f}
+C {devices/lab_pin.sym} 3020 1430 0 1 {name=l145 lab=nbias}
+C {devices/lab_pin.sym} 3020 1400 0 1 {name=l146 lab=vddsw}
+T {90 % Vbe/R} 2930 1452 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1680 0 0 {name=MRN l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
+C {devices/lab_pin.sym} 2720 1650 0 1 {name=l147 lab=nbias}
+C {devices/lab_pin.sym} 2680 1680 0 0 {name=l148 lab=nbias}
+C {devices/lab_pin.sym} 2720 1710 0 1 {name=l149 lab=gnd}
+C {devices/lab_pin.sym} 2720 1680 0 1 {name=l150 lab=gnd}
+T {10 uA} 2630 1732 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1680 0 0 {name=MLS l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.16p ad=0.58p ps=9.16u pd=4.58u"}
+C {devices/lab_pin.sym} 3020 1650 0 1 {name=l151 lab=sbase}
+C {devices/lab_pin.sym} 2980 1680 0 0 {name=l152 lab=nbias}
+C {devices/lab_pin.sym} 3020 1710 0 1 {name=l153 lab=gnd}
+C {devices/lab_pin.sym} 3020 1680 0 1 {name=l154 lab=gnd}
+T {20 uA level shift} 2930 1732 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 3300 1400 0 0 {name=RLS w=0.5e-6 l=52.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3300 1370 0 1 {name=l155 lab=vcas}
+C {devices/lab_pin.sym} 3300 1430 0 1 {name=l156 lab=sbase}
+T {vcas = Vbe(QS) + 0.6 V} 3230 1452 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 1400 0 0 {name=CLS model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3600 1370 0 1 {name=l157 lab=vcas}
+C {devices/lab_pin.sym} 3600 1430 0 1 {name=l158 lab=sbase}
+T {QS base follows vcas} 3530 1452 0 0 0.16 0.16 {}
+C {sg13g2_pr/npn13G2.sym} 3300 1680 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} 3320 1650 0 1 {name=l159 lab=vcas}
+C {devices/lab_pin.sym} 3280 1680 0 0 {name=l160 lab=sbase}
+C {devices/lab_pin.sym} 3320 1710 0 1 {name=l161 lab=gnd}
 C {devices/lab_pin.sym} 3320 1680 0 1 {name=l162 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1960 0 0 {name=MOT l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.32p ad=2.32p ps=16.58u pd=16.58u"}
-C {devices/lab_pin.sym} 3020 1930 0 1 {name=l163 lab=tail}
-C {devices/lab_pin.sym} 2980 1960 0 0 {name=l164 lab=ntail}
-C {devices/lab_pin.sym} 3020 1990 0 1 {name=l165 lab=gnd}
-C {devices/lab_pin.sym} 3020 1960 0 1 {name=l166 lab=gnd}
-T {25 uA tail} 2930 2012 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1400 0 0 {name=MPS l=0.5u w=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.625p ad=2.9p ps=27.9u pd=22.32u"}
-C {devices/lab_pin.sym} 3620 1370 0 1 {name=l167 lab=vddsw}
-C {devices/lab_pin.sym} 3580 1400 0 0 {name=l168 lab=gate}
-C {devices/lab_pin.sym} 3620 1430 0 1 {name=l169 lab=vcas}
-C {devices/lab_pin.sym} 3620 1400 0 1 {name=l170 lab=vddsw}
-T {pass device} 3530 1452 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 1680 0 0 {name=CC model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3600 1650 0 1 {name=l171 lab=gate}
-C {devices/lab_pin.sym} 3600 1710 0 1 {name=l172 lab=zero}
-T {Miller} 3530 1732 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 3600 1960 0 0 {name=RZ w=1e-6 l=4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3600 1930 0 1 {name=l173 lab=zero}
-C {devices/lab_pin.sym} 3600 1990 0 1 {name=l174 lab=vcas}
-C {sg13g2_pr/rppd.sym} 4200 1400 0 0 {name=RD1 w=0.5e-6 l=102e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 4200 1370 0 1 {name=l175 lab=vcas}
-C {devices/lab_pin.sym} 4200 1430 0 1 {name=l176 lab=vfb}
-T {vcas = 1.71 Vbe(QD)} 4130 1452 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 4200 1680 0 0 {name=RD2 w=0.5e-6 l=144e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 4200 1650 0 1 {name=l177 lab=vfb}
-C {devices/lab_pin.sym} 4200 1710 0 1 {name=l178 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 4500 1400 0 0 {name=CD1 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4500 1370 0 1 {name=l179 lab=vcas}
-C {devices/lab_pin.sym} 4500 1430 0 1 {name=l180 lab=vfb}
-T {CD1 RD1 = CD2 RD2} 4430 1452 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 4500 1680 0 0 {name=CD2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4500 1650 0 1 {name=l181 lab=vfb}
-C {devices/lab_pin.sym} 4500 1710 0 1 {name=l182 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3900 1680 0 0 {name=CWC model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 3900 1650 0 1 {name=l183 lab=vcas}
-C {devices/lab_pin.sym} 3900 1710 0 1 {name=l184 lab=gnd}
-T {wire estimate} 3830 1732 0 0 0.16 0.16 {}
+T {shunt, Nx=2 for self-heating} 3230 1732 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 3600 1680 0 0 {name=CWC model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 3600 1650 0 1 {name=l163 lab=vcas}
+C {devices/lab_pin.sym} 3600 1710 0 1 {name=l164 lab=gnd}
+T {wire estimate} 3530 1732 0 0 0.16 0.16 {}
+T {QS sinks what MIP gives beyond the load. The shunt has no loop,
+so vcas settles as one RC with no ringing, and 0 to 40 uA of load
+moves it by Ut ln of the QS current ratio, under 20 mV.
+MBN lifts vcas to about vdd - 0.9 V on the en edge and is off
+in steady state. MIP has L=0.35u: a long device on ptat_f slows
+ivga and ibuf on the en edge.} 2330 1960 0 0 0.16 0.16 {}
 T {Power-down clamps} -70 2400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2520 0 0 {name=MU1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
-C {devices/lab_pin.sym} 20 2490 0 1 {name=l185 lab=vdd}
-C {devices/lab_pin.sym} -20 2520 0 0 {name=l186 lab=en}
-C {devices/lab_pin.sym} 20 2550 0 1 {name=l187 lab=ptat}
-C {devices/lab_pin.sym} 20 2520 0 1 {name=l188 lab=vdd}
+C {devices/lab_pin.sym} 20 2490 0 1 {name=l165 lab=vdd}
+C {devices/lab_pin.sym} -20 2520 0 0 {name=l166 lab=en}
+C {devices/lab_pin.sym} 20 2550 0 1 {name=l167 lab=ptat}
+C {devices/lab_pin.sym} 20 2520 0 1 {name=l168 lab=vdd}
 T {to vdd} -70 2572 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 2520 0 0 {name=MU2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
-C {devices/lab_pin.sym} 320 2490 0 1 {name=l189 lab=vdd}
-C {devices/lab_pin.sym} 280 2520 0 0 {name=l190 lab=en}
-C {devices/lab_pin.sym} 320 2550 0 1 {name=l191 lab=ptat_f}
-C {devices/lab_pin.sym} 320 2520 0 1 {name=l192 lab=vdd}
+C {devices/lab_pin.sym} 320 2490 0 1 {name=l169 lab=vdd}
+C {devices/lab_pin.sym} 280 2520 0 0 {name=l170 lab=en}
+C {devices/lab_pin.sym} 320 2550 0 1 {name=l171 lab=ptat_f}
+C {devices/lab_pin.sym} 320 2520 0 1 {name=l172 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 2520 0 0 {name=MU3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
-C {devices/lab_pin.sym} 620 2490 0 1 {name=l193 lab=vdd}
-C {devices/lab_pin.sym} 580 2520 0 0 {name=l194 lab=en}
-C {devices/lab_pin.sym} 620 2550 0 1 {name=l195 lab=ctat}
-C {devices/lab_pin.sym} 620 2520 0 1 {name=l196 lab=vdd}
+C {devices/lab_pin.sym} 620 2490 0 1 {name=l173 lab=vdd}
+C {devices/lab_pin.sym} 580 2520 0 0 {name=l174 lab=en}
+C {devices/lab_pin.sym} 620 2550 0 1 {name=l175 lab=ctat}
+C {devices/lab_pin.sym} 620 2520 0 1 {name=l176 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2520 0 0 {name=MU4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
-C {devices/lab_pin.sym} 920 2490 0 1 {name=l197 lab=vdd}
-C {devices/lab_pin.sym} 880 2520 0 0 {name=l198 lab=en}
-C {devices/lab_pin.sym} 920 2550 0 1 {name=l199 lab=ctat_f}
-C {devices/lab_pin.sym} 920 2520 0 1 {name=l200 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2520 0 0 {name=MU5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
-C {devices/lab_pin.sym} 1220 2490 0 1 {name=l201 lab=vdd}
-C {devices/lab_pin.sym} 1180 2520 0 0 {name=l202 lab=en}
-C {devices/lab_pin.sym} 1220 2550 0 1 {name=l203 lab=load}
-C {devices/lab_pin.sym} 1220 2520 0 1 {name=l204 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2520 0 0 {name=MU6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
-C {devices/lab_pin.sym} 1520 2490 0 1 {name=l205 lab=vdd}
-C {devices/lab_pin.sym} 1480 2520 0 0 {name=l206 lab=en}
-C {devices/lab_pin.sym} 1520 2550 0 1 {name=l207 lab=gate}
-C {devices/lab_pin.sym} 1520 2520 0 1 {name=l208 lab=vdd}
+C {devices/lab_pin.sym} 920 2490 0 1 {name=l177 lab=vdd}
+C {devices/lab_pin.sym} 880 2520 0 0 {name=l178 lab=en}
+C {devices/lab_pin.sym} 920 2550 0 1 {name=l179 lab=ctat_f}
+C {devices/lab_pin.sym} 920 2520 0 1 {name=l180 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2520 0 0 {name=MD1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
-C {devices/lab_pin.sym} 2120 2490 0 1 {name=l209 lab=shift}
-C {devices/lab_pin.sym} 2080 2520 0 0 {name=l210 lab=en_n}
-C {devices/lab_pin.sym} 2120 2550 0 1 {name=l211 lab=gnd}
-C {devices/lab_pin.sym} 2120 2520 0 1 {name=l212 lab=gnd}
+C {devices/lab_pin.sym} 2120 2490 0 1 {name=l181 lab=shift}
+C {devices/lab_pin.sym} 2080 2520 0 0 {name=l182 lab=en_n}
+C {devices/lab_pin.sym} 2120 2550 0 1 {name=l183 lab=gnd}
+C {devices/lab_pin.sym} 2120 2520 0 1 {name=l184 lab=gnd}
 T {to gnd} 2030 2572 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2520 0 0 {name=MD2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
-C {devices/lab_pin.sym} 2420 2490 0 1 {name=l213 lab=ntail}
-C {devices/lab_pin.sym} 2380 2520 0 0 {name=l214 lab=en_n}
-C {devices/lab_pin.sym} 2420 2550 0 1 {name=l215 lab=gnd}
-C {devices/lab_pin.sym} 2420 2520 0 1 {name=l216 lab=gnd}
+C {devices/lab_pin.sym} 2420 2490 0 1 {name=l185 lab=nbias}
+C {devices/lab_pin.sym} 2380 2520 0 0 {name=l186 lab=en_n}
+C {devices/lab_pin.sym} 2420 2550 0 1 {name=l187 lab=gnd}
+C {devices/lab_pin.sym} 2420 2520 0 1 {name=l188 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 2520 0 0 {name=MD3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.087p ad=0.087p ps=1.18u pd=1.18u"}
-C {devices/lab_pin.sym} 2720 2490 0 1 {name=l217 lab=sense}
-C {devices/lab_pin.sym} 2680 2520 0 0 {name=l218 lab=en_n}
-C {devices/lab_pin.sym} 2720 2550 0 1 {name=l219 lab=gnd}
-C {devices/lab_pin.sym} 2720 2520 0 1 {name=l220 lab=gnd}
+C {devices/lab_pin.sym} 2720 2490 0 1 {name=l189 lab=sense}
+C {devices/lab_pin.sym} 2680 2520 0 0 {name=l190 lab=en_n}
+C {devices/lab_pin.sym} 2720 2550 0 1 {name=l191 lab=gnd}
+C {devices/lab_pin.sym} 2720 2520 0 1 {name=l192 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 2520 0 0 {name=MD4 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.087p ad=0.087p ps=1.18u pd=1.18u"}
-C {devices/lab_pin.sym} 3020 2490 0 1 {name=l221 lab=kick}
-C {devices/lab_pin.sym} 2980 2520 0 0 {name=l222 lab=en_n}
-C {devices/lab_pin.sym} 3020 2550 0 1 {name=l223 lab=gnd}
-C {devices/lab_pin.sym} 3020 2520 0 1 {name=l224 lab=gnd}
+C {devices/lab_pin.sym} 3020 2490 0 1 {name=l193 lab=kick}
+C {devices/lab_pin.sym} 2980 2520 0 0 {name=l194 lab=en_n}
+C {devices/lab_pin.sym} 3020 2550 0 1 {name=l195 lab=gnd}
+C {devices/lab_pin.sym} 3020 2520 0 1 {name=l196 lab=gnd}
 T {weak: the kick wins} 2930 2572 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3300 2520 0 0 {name=MD5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
-C {devices/lab_pin.sym} 3320 2490 0 1 {name=l225 lab=ivga}
-C {devices/lab_pin.sym} 3280 2520 0 0 {name=l226 lab=en_n}
-C {devices/lab_pin.sym} 3320 2550 0 1 {name=l227 lab=gnd}
-C {devices/lab_pin.sym} 3320 2520 0 1 {name=l228 lab=gnd}
+C {devices/lab_pin.sym} 3320 2490 0 1 {name=l197 lab=ivga}
+C {devices/lab_pin.sym} 3280 2520 0 0 {name=l198 lab=en_n}
+C {devices/lab_pin.sym} 3320 2550 0 1 {name=l199 lab=gnd}
+C {devices/lab_pin.sym} 3320 2520 0 1 {name=l200 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 2520 0 0 {name=MD6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
-C {devices/lab_pin.sym} 3620 2490 0 1 {name=l229 lab=ibuf}
-C {devices/lab_pin.sym} 3580 2520 0 0 {name=l230 lab=en_n}
-C {devices/lab_pin.sym} 3620 2550 0 1 {name=l231 lab=gnd}
-C {devices/lab_pin.sym} 3620 2520 0 1 {name=l232 lab=gnd}
+C {devices/lab_pin.sym} 3620 2490 0 1 {name=l201 lab=ibuf}
+C {devices/lab_pin.sym} 3580 2520 0 0 {name=l202 lab=en_n}
+C {devices/lab_pin.sym} 3620 2550 0 1 {name=l203 lab=gnd}
+C {devices/lab_pin.sym} 3620 2520 0 1 {name=l204 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3900 2520 0 0 {name=MD7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
-C {devices/lab_pin.sym} 3920 2490 0 1 {name=l233 lab=vcas}
-C {devices/lab_pin.sym} 3880 2520 0 0 {name=l234 lab=en_n}
-C {devices/lab_pin.sym} 3920 2550 0 1 {name=l235 lab=gnd}
-C {devices/lab_pin.sym} 3920 2520 0 1 {name=l236 lab=gnd}
+C {devices/lab_pin.sym} 3920 2490 0 1 {name=l205 lab=vcas}
+C {devices/lab_pin.sym} 3880 2520 0 0 {name=l206 lab=en_n}
+C {devices/lab_pin.sym} 3920 2550 0 1 {name=l207 lab=gnd}
+C {devices/lab_pin.sym} 3920 2520 0 1 {name=l208 lab=gnd}
