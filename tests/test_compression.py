@@ -39,3 +39,18 @@ def test_expansion_before_compression():
 def test_bad_input_fails(power, gain):
     with pytest.raises(SimulationError):
         p1db(power, gain)
+
+
+def test_source_amplitude_of_an_available_power():
+    from timeslotcanceller.compression import amplitude
+    assert amplitude(-22) == pytest.approx(0.05024, rel=1e-3)
+    assert amplitude(-16) == pytest.approx(2 * amplitude(-22), rel=3e-3)
+
+
+def test_staircase_holds_each_level_until_the_next():
+    from timeslotcanceller import compression
+    values = [float(word) for word in compression.staircase([-32, -22]).replace(",", " ").split()]
+    points = list(zip(values[0::2], values[1::2]))
+    assert points[0] == (0.0, pytest.approx(compression.amplitude(-32), rel=1e-5))
+    assert points[1][0] == pytest.approx(compression.LEVEL)
+    assert points[2] == (pytest.approx(compression.LEVEL + compression.RAMP), pytest.approx(0.05024, rel=1e-3))

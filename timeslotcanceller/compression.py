@@ -30,45 +30,57 @@ def p1db(power_dbm, gain_db, drop_db=1.0):
 
 
 POWERS_DBM = [-32, -18, -14, -12, -10, -8, -6, -4, -2, 0]
-SETTLE = 20e-9
+LEVEL = 15e-9
 WINDOW = 3e-9
+RAMP = 0.2e-9
 STEP = 1.0 / (28e9 * 12)
+
+
+def amplitude(power_dbm):
+    """Open-circuit peak voltage of a 50 ohm source of the given available power."""
+    return (8 * 50 * 1e-3 * 10 ** (power_dbm / 10)) ** 0.5
+
+
+def staircase(powers):
+    """pwl points of the tone envelope: each power held for LEVEL, joined by short ramps."""
+    points = [(0.0, amplitude(powers[0]))]
+    for index, power in enumerate(powers[1:], 1):
+        points += [(index * LEVEL, amplitude(powers[index - 1])), (index * LEVEL + RAMP, amplitude(power))]
+    return ", ".join(f"{time:.4g}, {value:.6g}" for time, value in points)
 
 
 def _deck_body(vdd, gain, phase, data, powers):
     from . import spice
 
-    lines = [
-        spice.setup(gain, phase, tone_sin=1),
+    stop = LEVEL * len(powers)
+    return "\n".join([
+        spice.setup(gain, phase),
         f"ven en_src 0 dc {vdd}",
+        f"btone tone_src 0 v = pwl(time, {staircase(powers)}) * sin(2*pi*28e9*time)",
         ".options method=gear reltol=1e-4",
         ".control",
-        "save v(tx_in) v(lna_in)",
-    ]
-    for index, power in enumerate(powers):
-        amplitude = (8 * 50 * 1e-3 * 10 ** (power / 10)) ** 0.5
-        lines += [
-            f"alter @vtone[sin] = [ 0 {amplitude:.6g} 28e9 ]",
-            f"tran {STEP:.4g} {SETTLE + WINDOW:.4g} {SETTLE:.4g} {STEP:.4g}",
-            f"wrdata {data}{index}.txt v(lna_in)",
-            "destroy all",
-        ]
-    lines.append(".endc")
-    return "\n".join(lines)
+        "save v(lna_in)",
+        f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",
+        f"wrdata {data} v(lna_in)",
+        ".endc",
+    ])
 
 
 def measure(env, gain, phase, powers=POWERS_DBM):
+    """Gain at the end of each power level, then the 1 dB point."""
     from . import spice, tone
 
-    data = "compression_"
-    text = spice.deck("compression", env, _deck_body(env["vdd"], gain, phase, data, powers))
-    spice.run(text, env["folder"], "compression", minutes=60)
+    data = "compression.txt"
+    fixture = (spice.ROOT / spice.FIXTURE).read_text()
+    staged = "\n".join(line for line in fixture.splitlines() if not line.startswith("vtone "))
+    body = staged + "\n" + _deck_body(env["vdd"], gain, phase, data, powers)
+    spice.run(spice.deck("compression", env, body, fixture=False), env["folder"], "compression", minutes=60)
+    time, (wave,) = spice.table(env["folder"] / data, 1)
     gain_db = []
     for index, power in enumerate(powers):
-        time, (wave,) = spice.table(env["folder"] / f"{data}{index}.txt", 1)
-        _, amplitude = tone.phasors(time, wave, 28e9)
-        source = (8 * 50 * 1e-3 * 10 ** (power / 10)) ** 0.5
-        gain_db.append(20 * np.log10(np.mean(np.abs(amplitude)) / source))
+        stop = (index + 1) * LEVEL
+        _, phasor = tone.phasors(time, wave, 28e9, stop - WINDOW, stop)
+        gain_db.append(20 * np.log10(np.mean(np.abs(phasor)) / amplitude(power)))
     return {"p1db_dbm": p1db(powers, gain_db), "gain_db": gain_db[0]}
 
 
