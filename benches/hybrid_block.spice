@@ -1,4 +1,4 @@
-hybrid_block: branch-line hybrid alone at 28 GHz, 50 ohm ports
+hybrid_block: quadrature coupler alone at 28 GHz, 50 ohm ports
 .include spice/passives.spice
 .include spice/rtps.spice
 
@@ -18,7 +18,8 @@ let s31 = v(coupled)
 let s41 = v(isolated)
 let s11 = v(in) - 1
 let split = db(s21) - db(s31)
-let quadrature = 180/pi*cph(s21/s31)
+* The coupled port of a coupled-line coupler leads, so the sign of the difference is dropped.
+let quadrature = abs(180/pi*cph(s21/s31))
 let iso = db(s41)
 let match = db(s11)
 let through_db = db(s21)

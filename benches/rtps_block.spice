@@ -13,13 +13,14 @@ xrtps in out vtune 0 rtps
 
 .control
 setplot const
-let npoints = 49
-let vt = 0.025*vector(49)
-let phase = vector(49)
-let loss = vector(49)
-let match = vector(49)
+let npoints = 121
+let vstep = 0.01
+let vt = vstep*vector(121)
+let phase = vector(121)
+let loss = vector(121)
+let match = vector(121)
 
-* Sweep vtune in 25 mV steps
+* Sweep vtune in 10 mV steps
 let k = 0
 while const.k < const.npoints
   let vnow = const.vt[const.k]
@@ -34,7 +35,10 @@ end
 setplot const
 
 * Unwrap phase
+* The 10 mV steps keep each phase step near 30 degrees at most, even through the load
+* resonance, so the nearest branch is the right one; phase_step_max_deg shows the margin.
 let k = 1
+let step_max = 0
 while k < npoints
   while phase[k] - phase[k-1] > 180
     let phase[k] = phase[k] - 360
@@ -42,13 +46,19 @@ while k < npoints
   while phase[k] - phase[k-1] < -180
     let phase[k] = phase[k] + 360
   end
+  if abs(phase[k] - phase[k-1]) > step_max
+    let step_max = abs(phase[k] - phase[k-1])
+  end
   let k = k + 1
 end
 
 let phase_range = maximum(phase) - minimum(phase)
+* End points on the same branch as the range
+let phase_start = phase[0]
+let phase_end = phase[npoints-1]
 let loss_max = maximum(loss)
 let loss_var = maximum(loss) - minimum(loss)
-let s11_mid = match[24]
+let s11_mid = match[60]
 let s11_worst = maximum(match)
 
 * vtune where the phase crosses the middle of its range
@@ -58,13 +68,16 @@ let k = 1
 while k < npoints
   if vmid < 0
     if (phase[k] - phase_mid)*(phase[k-1] - phase_mid) <= 0
-      let vmid = vt[k-1] + 0.025*(phase_mid - phase[k-1])/(phase[k] - phase[k-1])
+      let vmid = vt[k-1] + vstep*(phase_mid - phase[k-1])/(phase[k] - phase[k-1])
     end
   end
   let k = k + 1
 end
 
 echo "phase_range_deg = $&phase_range"
+echo "phase_at_0_deg = $&phase_start"
+echo "phase_at_max_deg = $&phase_end"
+echo "phase_step_max_deg = $&step_max"
 echo "loss_max_db = $&loss_max"
 echo "loss_var_db = $&loss_var"
 echo "s11_db = $&s11_mid"

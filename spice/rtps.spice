@@ -1,25 +1,37 @@
-* Reflection-type phase shifter at 28 GHz: branch-line hybrid and two varactor loads
+* Reflection-type phase shifter at 28 GHz: quadrature coupler and two varactor loads
 
-* Lumped branch-line hybrid, Z0 = 50 ohm
-* Node capacitors sit about 5% above 274 fF less the two coil ends (13.6 um, not 13.2 um):
-* with Q = 15 arms this centres the round-trip loss over the load phase and keeps the
-* loss variation under 2 dB at the low-capacitance corners.
+* Lumped coupled-line quadrature coupler, Z0 = 50 ohm
+* One transformer (k = 0.7) with shunt and coupling MIMs at its four ends. Its round trip
+* loses 0.3 to 2.6 dB as the load phase turns; a four-coil branch line loses 1.4 to 4.9 dB,
+* which leaves no room for loads that sweep more than about 200 degrees.
+* The two coupling MIMs differ so that the Q = 12 windings keep the quadrature within a
+* degree at every corner. The coupled port leads the through port.
 .subckt hybrid in through coupled isolated gnd
-xarm_in_through   in       through  gnd coil l=201p q=15
-xarm_through_cpl  through  coupled  gnd coil l=284p q=15
-xarm_cpl_iso      coupled  isolated gnd coil l=201p q=15
-xarm_iso_in       isolated in       gnd coil l=284p q=15
-xcap_in       in       gnd cap_cmim w=13.6u l=13.6u
-xcap_through  through  gnd cap_cmim w=13.6u l=13.6u
-xcap_coupled  coupled  gnd cap_cmim w=13.6u l=13.6u
-xcap_isolated isolated gnd cap_cmim w=13.6u l=13.6u
+xwinding in through coupled isolated gnd xfmr lp=377p ls=377p k=0.7 q=12
+xcap_in       in       gnd      cap_cmim w=3.91u l=3.91u
+xcap_through  through  gnd      cap_cmim w=4.46u l=4.46u
+xcap_coupled  coupled  gnd      cap_cmim w=4.46u l=4.46u
+xcap_isolated isolated gnd      cap_cmim w=3.91u l=3.91u
+xcap_in_cpl   in       coupled  cap_cmim w=6.65u l=6.65u
+xcap_thr_iso  through  isolated cap_cmim w=8.61u l=8.61u
 .ends hybrid
 
 * Phase shifter: out is the isolated port
-* The series coils resonate the loads near vtune = 0.2 to 0.4 V, where the phase is at mid range.
+* Each load passes a parallel resonance (shunt coil against the varactor bank) and sweeps
+* about 240 degrees. The series coil and MIM turn the load so that its lossiest state, at
+* the resonance, meets the coupler's lowest round-trip loss.
 .subckt rtps in out vtune gnd
 xhybrid in through coupled out gnd hybrid
-xseries_through through a gnd coil l=550p q=15
-xseries_coupled coupled b gnd coil l=550p q=15
+
+* Load networks
+xseries_through through turn_a   gnd coil l=52p q=15
+xblock_through  turn_a   a       cap_cmim w=14.0u l=14.0u
+xshunt_a        a        gnd     gnd coil l=95.5p q=15
+xseries_coupled coupled  turn_b   gnd coil l=52p q=15
+xblock_coupled  turn_b   b       cap_cmim w=14.0u l=14.0u
+xshunt_b        b        gnd     gnd coil l=95.5p q=15
 xloads a b vtune gnd rtps_loads
+
+* The coupler carries no DC from in to out, so out is held at gnd here.
+xbleed out gnd gnd rppd w=0.5u l=9.6u m=1 b=0
 .ends rtps

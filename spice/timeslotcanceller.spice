@@ -9,19 +9,13 @@ xline_out tx_out gnd cap_cmim w=5u l=5u
 .ends coupler
 
 * Injection transformer: the primary carries the buffer current from vdd, the secondary is a
-* parallel tank at lna_in (1.1 nH, Q = 12, about 2.3 kohm) that passes about 0.13 of it
+* parallel tank at lna_in (1.1 nH, Q = 12, about 2.3 kohm) that passes about 0.13 of it.
+* The secondary is wound so that the antiphase point of the duplexer leakage falls near the
+* middle of the RTPS range at every corner.
 .subckt injection collector supply lna_in gnd
-xwinding supply collector lna_in gnd gnd xfmr lp=225p ls=1.1n k=0.27
+xwinding supply collector gnd lna_in gnd xfmr lp=225p ls=1.1n k=0.27
 xtank lna_in gnd cap_cmim w=3.9u l=3.9u
 .ends injection
-
-* Phase trim: a lumped 50 ohm quarter-wave section that puts the antiphase point of the
-* duplexer leakage near the middle of the RTPS range
-.subckt trim in out gnd
-xshunt_in in gnd cap_cmim w=8.45u l=8.45u
-xseries in out gnd coil l=284p
-xshunt_out out gnd cap_cmim w=8.45u l=8.45u
-.ends trim
 
 .subckt timeslotcanceller tx_in tx_out lna_in vgain vphase en vdd gnd
 xbias en vdd gnd ivga ibuf vcas bias
@@ -31,8 +25,7 @@ xmatch sample vga_in cap_cmim w=12.8u l=12.8u
 xvga vga_in vga_out vgain ivga vcas vdd gnd vga
 xload vdd vga_out gnd coil l=700p
 
-xrtps vga_out rtps_out vphase gnd rtps
-xtrim rtps_out buffer_in gnd trim
+xrtps vga_out buffer_in vphase gnd rtps
 xbuffer buffer_in buffer_out ibuf vcas vdd gnd inj_buffer
 xinjection buffer_out vdd lna_in gnd injection
 .ends timeslotcanceller

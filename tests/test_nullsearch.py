@@ -33,16 +33,30 @@ def analytic(monkeypatch):
 
 
 def test_search_finds_a_known_null_within_a_millivolt(analytic):
-    gain, phase, count = nullsearch.search({}, log=lambda text: None)
+    (gain, phase), fitted, count = nullsearch.search({}, log=lambda text: None)
     assert abs(gain - NULL[0]) < 1e-3 and abs(phase - NULL[1]) < 1e-3
-    assert count + 2 <= 300
+    assert abs(fitted[0] - NULL[0]) < 1e-4 and abs(fitted[1] - NULL[1]) < 1e-4
+    assert count + 3 <= 300
     assert analytic[0] == 81
 
 
-def test_cancellation_is_off_over_null(analytic):
-    cancel_db, core = nullsearch.cancellation({"vdd": 1.8}, NULL[0] + 2e-4, NULL[1])
-    assert cancel_db > 60
-    assert core == 20.0
+def test_fitted_plane_zero_of_a_linear_residual():
+    rows = []
+    for gain in (0.40, 0.41, 0.42):
+        for phase in (0.70, 0.71, 0.72):
+            value = (gain - 0.4137) * (2 + 1j) + (phase - 0.7051) * (-1 + 3j)
+            rows.append([gain, phase, value.real, value.imag, 20.0, 1.8])
+    gain, phase = nullsearch.plane_zero(rows)
+    assert gain == pytest.approx(0.4137, abs=1e-9) and phase == pytest.approx(0.7051, abs=1e-9)
+
+
+def test_cancellation_is_off_over_null_and_takes_the_deeper_candidate(analytic):
+    near, far = (NULL[0] + 2e-4, NULL[1]), (NULL[0] + 2e-2, NULL[1])
+    for candidates in ([near, far], [far, near]):
+        cancel_db, point, core = nullsearch.cancellation({"vdd": 1.8}, candidates)
+        assert point == near
+        assert cancel_db > 60
+        assert core == 20.0
 
 
 def test_null_on_the_box_edge_is_reported(monkeypatch):
@@ -50,7 +64,7 @@ def test_null_on_the_box_edge_is_reported(monkeypatch):
         return [[g, p, g + 0.01, 0.0, 20.0, 1.8] for g, p in points]
 
     monkeypatch.setattr(nullsearch, "evaluate", evaluate)
-    gain, _, _ = nullsearch.search({}, log=lambda text: None)
+    (gain, _), _, _ = nullsearch.search({}, log=lambda text: None)
     assert gain == 0.0
 
 

@@ -28,7 +28,7 @@ def shares(contributions, total):
 
 GROUPS = {
     "bias": "xdut.xbias", "vga": "xdut.xvga", "rtps": "xdut.xrtps", "buffer": "xdut.xbuffer",
-    "coupler": "xdut.xcoupler", "injection": "xdut.xinjection", "coils": ("xdut.xmatch", "xdut.xload", "xdut.xtrim"),
+    "coupler": "xdut.xcoupler", "injection": "xdut.xinjection", "coils": ("xdut.xmatch", "xdut.xload"),
     "tone_source": "rtone",
 }
 

@@ -3,6 +3,8 @@
 import math
 import sys
 
+import numpy as np
+
 from . import spice
 
 BOX = (0.0, 1.2)
@@ -63,7 +65,10 @@ def residual(row):
 
 
 def search(env, log=print):
-    """Coarse grid, then local grids shrinking by two until the step is under 1 mV."""
+    """Coarse grid, then local grids shrinking by two until the step is under 1 mV.
+
+    Returns the best grid point, the zero of a plane fitted to the last grid, and the count.
+    """
     step = (BOX[1] - BOX[0]) / (COARSE - 1)
     rows = evaluate(env, grid((0.6, 0.6), step, COARSE), "coarse")
     count = len(rows)
@@ -75,24 +80,53 @@ def search(env, log=print):
         points = [point for point in grid(best[:2], step, LOCAL) if point != tuple(best[:2])]
         rows = evaluate(env, points, f"local{level}")
         count += len(rows)
-        best = min(rows + [best], key=residual)
+        last = rows + [best]
+        best = min(last, key=residual)
         log(f"level {level}: step {1e3 * step:.3g} mV, best {best[0]:.4f} V / {best[1]:.4f} V, "
             f"{20 * math.log10(max(residual(best), 1e-30)):.1f} dBV")
-    return best[0], best[1], count
+    return (best[0], best[1]), plane_zero(last), count
 
 
-def cancellation(env, gain, phase):
-    """Disabled and null points in one run; cancellation in dB and the core current."""
-    rows = evaluate(env, [(gain, phase), (gain, phase)], "final", enabled=[0.0, env["vdd"]])
-    off, null = rows
+def plane_zero(rows):
+    """Controls where a complex plane fitted to the rows crosses zero, clipped to the box.
+
+    Near the null the residual is close to linear in both controls, so the zero of the fit
+    lies well inside the last grid step. Returns None when the fit is singular.
+    """
+    gain = np.array([row[0] for row in rows])
+    phase = np.array([row[1] for row in rows])
+    value = np.array([complex(row[2], row[3]) for row in rows])
+    center = (gain.mean(), phase.mean())
+    design = np.column_stack([np.ones_like(gain), gain - center[0], phase - center[1]])
+    coefficients, *_ = np.linalg.lstsq(design.astype(complex), value, rcond=None)
+    offset, slope_gain, slope_phase = coefficients
+    matrix = np.array([[slope_gain.real, slope_phase.real], [slope_gain.imag, slope_phase.imag]])
+    if abs(np.linalg.det(matrix)) < 1e-30:
+        return None
+    delta = np.linalg.solve(matrix, [-offset.real, -offset.imag])
+    clip = lambda value: float(min(max(value, BOX[0]), BOX[1]))
+    return clip(center[0] + delta[0]), clip(center[1] + delta[1])
+
+
+def cancellation(env, candidates):
+    """Disabled point and every candidate in one run; the deepest candidate is the null.
+
+    Returns the cancellation in dB, the null's controls and the core current there.
+    """
+    points = [candidates[0]] + list(candidates)
+    enabled = [0.0] + [env["vdd"]] * len(candidates)
+    rows = evaluate(env, points, "final", enabled=enabled)
+    off, nulls = rows[0], rows[1:]
+    null = min(nulls, key=residual)
     if residual(null) <= 0:
         raise spice.SimulationError("null residual is exactly zero: the output was not read")
-    return 20 * math.log10(residual(off) / residual(null)), null[4]
+    return 20 * math.log10(residual(off) / residual(null)), (null[0], null[1]), null[4]
 
 
 def find(env, log=print):
-    gain, phase, count = search(env, log)
-    cancel_db, core_ua = cancellation(env, gain, phase)
+    best, fitted, count = search(env, log)
+    candidates = [best] + ([fitted] if fitted is not None and fitted != best else [])
+    cancel_db, (gain, phase), core_ua = cancellation(env, candidates)
     edge = min(gain - BOX[0], BOX[1] - gain, phase - BOX[0], BOX[1] - phase)
     return {
         "cancel_db": cancel_db,
@@ -100,7 +134,7 @@ def find(env, log=print):
         "vphase_null_v": phase,
         "edge_distance_v": edge,
         "core_ua": core_ua,
-        "ac_points": count + 2,
+        "ac_points": count + 1 + len(candidates),
     }
 
 
