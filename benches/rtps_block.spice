@@ -35,8 +35,8 @@ end
 setplot const
 
 * Unwrap phase
-* The 10 mV steps keep each phase step near 30 degrees at most, even through the load
-* resonance, so the nearest branch is the right one; phase_step_max_deg shows the margin.
+* The 10 mV steps keep each phase step near 5 degrees, far below 180, so the nearest
+* branch is the right one; phase_step_max_deg shows the margin.
 let k = 1
 let step_max = 0
 while k < npoints
@@ -74,6 +74,28 @@ while k < npoints
   let k = k + 1
 end
 
+* Largest slope and the 10 to 90 percent tuning span
+let slope_max = step_max/(1000*vstep)
+let phase_10 = minimum(phase) + 0.1*phase_range
+let phase_90 = minimum(phase) + 0.9*phase_range
+let v10 = -1
+let v90 = -1
+let k = 1
+while k < npoints
+  if v10 < 0
+    if (phase[k] - phase_10)*(phase[k-1] - phase_10) <= 0
+      let v10 = vt[k-1] + vstep*(phase_10 - phase[k-1])/(phase[k] - phase[k-1])
+    end
+  end
+  if v90 < 0
+    if (phase[k] - phase_90)*(phase[k-1] - phase_90) <= 0
+      let v90 = vt[k-1] + vstep*(phase_90 - phase[k-1])/(phase[k] - phase[k-1])
+    end
+  end
+  let k = k + 1
+end
+let span = abs(v90 - v10)
+
 echo "phase_range_deg = $&phase_range"
 echo "phase_at_0_deg = $&phase_start"
 echo "phase_at_max_deg = $&phase_end"
@@ -83,5 +105,7 @@ echo "loss_var_db = $&loss_var"
 echo "s11_db = $&s11_mid"
 echo "s11_worst_db = $&s11_worst"
 echo "vtune_mid = $&vmid"
+echo "slope_max_deg_per_mv = $&slope_max"
+echo "tuning_span_v = $&span"
 .endc
 .end

@@ -35,6 +35,15 @@ Start-up overshoot
    The start-up released late and the core overshot by 40 %. The current-sense PMOS was made
    stronger (0.15/1.75 um) while the start-up branch stays under 0.8 uA once the core runs.
 
+vcas ringing after enable
+   The inner-stability bench showed 3 mV left on the VGA cascode node 60 to 100 ns after the
+   enable edge. The vcas regulator (a PMOS pass device with an error amplifier) could only
+   source, and the current that the VGA returns to vcas left the pass device near cut-off, so
+   the loop rang with a 40 ns period. vcas now comes from an open-loop shunt: a PTAT PMOS
+   source and an npn13G2 shunt at Vbe plus a 20 uA level shift across 27 kohm. It settles
+   monotonically within 100 uV in 33 to 44 ns, and the residual on the inner nets is a few
+   microvolts. The cell now draws 633 uA at typical instead of 526 uA.
+
 VGA and buffer
 --------------
 
@@ -67,7 +76,31 @@ Loss variation at the fast corners
 Phase range with large varactor banks
    16 fingers per load at L = 0.39 um gave only 107 degrees, because the coil ends and the wire
    loads compress the varactor's capacitance ratio. Eight fingers per load at L = 0.5 um with
-   550 pH series coils give 134 to 152 degrees.
+   550 pH series coils gave 134 to 152 degrees.
+
+Branch-line loss against load phase
+   The branch-line hybrid loses 1.4 dB in its round trip with a shorted load and 4.5 to 4.9 dB
+   with an open one, so loads that sweep further break the loss budget near 190 degrees. The
+   hybrid is now a coupled-line coupler (0.3 to 2.6 dB), and each load gained a shunt coil for
+   a parallel resonance, a 52 pH series coil and a series MIM that turn the lossiest load state
+   onto the coupler's lowest loss. The RTPS sweeps 231 to 241 degrees with at most 5.1 dB of
+   loss and 1.97 dB of variation. With 92 pH shunt coils the variation was 2.15 dB, so they are
+   95.5 pH.
+
+Steep tuning
+   With one varactor group per load all of the phase moved within 0.15 to 0.35 V of vphase,
+   and the search grid missed the null at slow. The loads now have three groups each, fed from
+   taps of one rppd ladder, and the slope is at most 0.51 degrees per mV. A ladder only scales
+   vphase, so the tuning span is 0.49 V at fast and 0.70 V at slow. A diode-connected MOS at the
+   bottom of the ladder would add a fixed offset instead and track the threshold over corners;
+   it was not tried.
+
+Optimistic varactor Q
+   The sign-off simulates the kit's default MOS card, which has no gate or channel resistance,
+   so the varactor bank looks like Q = 35. The kit's RF card gives Q near 1 on this layout
+   (its multi-finger scaling is a known fault of the card), and a channel-resistance estimate
+   gives about 5 at L = 0.7 um, where the RTPS loss would reach 8.5 dB. This stays open until a
+   measured or extracted varactor Q is available.
 
 Macro
 -----
@@ -102,5 +135,7 @@ Path gain short at slow_hot
 
 Null outside the phase range
    The first assembly put the antiphase point of the duplexer leakage about 30 degrees outside
-   the RTPS range. A lumped 50 ohm quarter-wave section between the RTPS and the buffer moves
-   it to the middle of the range.
+   the RTPS range at typical, and the fast corners found no null at all. A lumped 50 ohm
+   quarter-wave section between the RTPS and the buffer first moved it into the range. Once the
+   RTPS swept 240 degrees the section was removed and the injection secondary reversed, which
+   leaves 59 degrees of margin at fast_cold and 106 degrees at slow_hot.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed against the specification before any circuit was drawn, and a second
 reading of the plan added four cases on the measurements and the power-down path. Each row
 gives the failing case, its severity, the fix taken into the design and the run that covers it.
-Rows 1 to 11 come from the first review and rows 12 to 15 from the second.
+Rows 1 to 11 come from the first review, rows 12 to 15 from the second, and rows 16 and 17
+from simulating the first cut, where the design moved away from the plan.
 
 .. list-table::
    :header-rows: 1
@@ -19,9 +20,10 @@ Rows 1 to 11 come from the first review and rows 12 to 15 from the second.
      - With all four hybrid arms at 50 ohm the ring splits unevenly at 28 GHz, and equal loads
        swinging by 60 degrees either way move the output phase by only about 10 degrees.
      - serious
-     - Two arms at Z0/sqrt(2) (201 pH), two at Z0 (284 pH), 274 fF at each node.
+     - Two arms at Z0/sqrt(2) (201 pH), two at Z0 (284 pH), 274 fF at each node. The built RTPS
+       later replaced the branch line altogether (row 16).
      - ``hybrid`` bench (split and quadrature at 28 GHz) and ``rtps`` bench (phase range at every
-       corner), rows ``hybrid_split``, ``rtps_range``
+       corner), rows ``hybrid_split``, ``hybrid_quadrature``, ``rtps_range``
    * - 2
      - A purely PTAT bias on rppd leaves 71 % of the typical current at -40 C on the slow corner,
        so the buffer compresses near -12.8 dBm.
@@ -117,3 +119,24 @@ Rows 1 to 11 come from the first review and rows 12 to 15 from the second.
        input and lna_in after the bias has settled.
      - ``stability_inner``; tests ``test_growing_loop_fails_the_bench`` and
        ``test_damped_loop_passes_the_bench``
+   * - 16
+     - The phase that the null needs moves by about 130 degrees over the five corners (45 of
+       them in the RTPS itself), while the branch-line RTPS swept 134 to 152 degrees. A branch
+       line's round trip loses 1.4 to 4.9 dB as the load phase turns, so wider loads break the
+       6 dB loss and 2 dB variation budget near 190 degrees. The fast corners found no null.
+     - serious
+     - The hybrid is a lumped coupled-line quadrature coupler (one transformer at k = 0.7 and six
+       MIMs), whose round trip loses 0.3 to 2.6 dB. Each load passes a parallel resonance (shunt
+       coil on the varactor bank) and sweeps about 240 degrees. The injection secondary is wound
+       so that the antiphase point sits near the middle of the range at every corner.
+     - rows ``rtps_range``, ``rtps_loss``, ``rtps_loss_variation``, ``cancel_corners``
+   * - 17
+     - With one varactor group per load the whole 240 degrees moved inside 0.2 V of vphase (up
+       to 3.1 degrees per mV), so the 9 by 9 search grid put 100 degrees or more between points
+       and found only 3 dB of cancellation at the slow corner.
+     - serious
+     - Each load has three varactor groups on taps of one rppd ladder (0.98, 0.39 and 0.33 of
+       vphase), so they reach inversion one after another. The slope is at most 0.51 degrees per
+       mV and the phase moves over 0.49 to 0.70 V. The search ends with the zero of a plane
+       fitted to its last grid.
+     - rows ``rtps_slope``, ``cancel_corners``; unit test ``test_fitted_plane_zero_of_a_linear_residual``

@@ -18,18 +18,18 @@ xcap_thr_iso  through  isolated cap_cmim w=8.61u l=8.61u
 
 * Phase shifter: out is the isolated port
 * Each load passes a parallel resonance (shunt coil against the varactor bank) and sweeps
-* about 240 degrees. The series coil and MIM turn the load so that its lossiest state, at
+* 200 to 225 degrees. The series coil and MIM turn the load so that its lossiest state, at
 * the resonance, meets the coupler's lowest round-trip loss.
 .subckt rtps in out vtune gnd
 xhybrid in through coupled out gnd hybrid
 
 * Load networks
-xseries_through through turn_a   gnd coil l=52p q=15
+xseries_through through turn_a   gnd coil l=58p q=15
 xblock_through  turn_a   a       cap_cmim w=14.0u l=14.0u
-xshunt_a        a        gnd     gnd coil l=95.5p q=15
-xseries_coupled coupled  turn_b   gnd coil l=52p q=15
+xshunt_a        a        gnd     gnd coil l=97p q=15
+xseries_coupled coupled  turn_b   gnd coil l=58p q=15
 xblock_coupled  turn_b   b       cap_cmim w=14.0u l=14.0u
-xshunt_b        b        gnd     gnd coil l=95.5p q=15
+xshunt_b        b        gnd     gnd coil l=97p q=15
 xloads a b vtune gnd rtps_loads
 
 * The coupler carries no DC from in to out, so out is held at gnd here.
