@@ -43,3 +43,17 @@ def test_garbled_wave_fails():
     wave[50] = np.inf
     with pytest.raises(SimulationError):
         detrended_rms(time, wave, START, STOP)
+
+
+def test_command_reads_a_file_and_fails_on_a_garbled_one(capsys, monkeypatch):
+    import sys
+
+    from conftest import CASES
+    from timeslotcanceller import inner
+
+    monkeypatch.setattr(sys, "argv", ["inner", str(CASES / "wrdata_two.txt"), "--columns", "2",
+                                      "--start", "0", "--stop", "2e-12"])
+    assert inner.main() == 0
+    assert "rms_1_uv = " in capsys.readouterr().out
+    monkeypatch.setattr(sys, "argv", ["inner", str(CASES / "wrdata_garbled.txt"), "--columns", "2"])
+    assert inner.main() == 1

@@ -111,8 +111,11 @@ def test_short_output_fails(monkeypatch, tmp_path):
         nullsearch.evaluate(env, [(0.6, 0.6), (0.7, 0.6)], "test")
 
 
-def test_bench_without_signoff_environment_exits_non_zero(monkeypatch, capsys):
+@pytest.mark.parametrize("module", ["nullsearch", "compression", "noise", "wakeup", "supply", "stability"])
+def test_bench_without_signoff_environment_exits_non_zero(monkeypatch, capsys, module):
+    import importlib
+
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    assert nullsearch.main() == 1
+    assert importlib.import_module(f"timeslotcanceller.{module}").main() == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err

@@ -85,20 +85,9 @@ def measure(env, gain, phase, powers=POWERS_DBM):
 
 
 def main():
-    import sys
-
     from . import spice
 
-    log = lambda text: print(text, file=sys.stderr)
-    try:
-        env, found = spice.null_point(log)
-        figures = measure(env, found["vgain_null_v"], found["vphase_null_v"])
-        figures["core_ua"] = found["core_ua"]
-    except SimulationError as error:
-        print(f"compression: {error}", file=sys.stderr)
-        return 1
-    spice.report(figures)
-    return 0
+    return spice.bench_at_null("compression", measure)
 
 
 if __name__ == "__main__":

@@ -23,3 +23,30 @@ def detrended_rms(time, wave, start, stop):
     slope, offset = np.polyfit(fine - start, values, 1)
     residual = values - (offset + slope * (fine - start))
     return float(np.sqrt(np.mean(residual ** 2)))
+
+
+def main():
+    import argparse
+    import sys
+
+    from .spice import table
+
+    parser = argparse.ArgumentParser(description="detrended RMS of each column of an ngspice wrdata file")
+    parser.add_argument("data", help="wrdata file: time v1 time v2 ...")
+    parser.add_argument("--columns", type=int, default=1)
+    parser.add_argument("--start", type=float, default=60e-9)
+    parser.add_argument("--stop", type=float, default=100e-9)
+    arguments = parser.parse_args()
+    try:
+        time, waves = table(arguments.data, arguments.columns)
+        values = [detrended_rms(time, wave, arguments.start, arguments.stop) for wave in waves]
+    except SimulationError as error:
+        print(f"inner: {error}", file=sys.stderr)
+        return 1
+    for index, value in enumerate(values):
+        print(f"rms_{index}_uv = {1e6 * value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

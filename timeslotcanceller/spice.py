@@ -160,7 +160,7 @@ def setup(gain, phase, tone_ac=0, tone_sin=0, pa_ac=0):
 
 
 def null_point(log):
-    """Run the null search for this corner and return (env, vgain, vphase)."""
+    """Run the null search for this corner and return (env, figures of the search)."""
     from . import nullsearch
 
     env = environment()
@@ -168,3 +168,19 @@ def null_point(log):
     log(f"null at vgain {found['vgain_null_v']:.4f} V, vphase {found['vphase_null_v']:.4f} V, "
         f"{found['cancel_db']:.1f} dB")
     return env, found
+
+
+def bench_at_null(name, measure):
+    """Command bench: search the null, then measure(env, vgain, vphase) there; exit status."""
+    import sys
+
+    log = lambda text: print(text, file=sys.stderr)
+    try:
+        env, found = null_point(log)
+        figures = measure(env, found["vgain_null_v"], found["vphase_null_v"])
+        figures["core_ua"] = found["core_ua"]
+    except SimulationError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    report(figures)
+    return 0

@@ -140,25 +140,20 @@ def worst_rms(runs):
     return worst
 
 
-def main():
-    import sys
+def measure(env, gain, phase):
+    """Port mu and inner RMS at the null and the four ends of the control box."""
+    points = [(gain, phase)] + CORNERS_OF_BOX
+    figures = {"mu_min": port_mu(env, points)}
+    worst = inner_rms(env, points)
+    figures["osc_uv"] = 1e6 * max(worst.values())
+    figures.update({f"{name}_uv": 1e6 * value for name, value in worst.items()})
+    return figures
 
+
+def main():
     from . import spice
 
-    log = lambda text: print(text, file=sys.stderr)
-    try:
-        env, found = spice.null_point(log)
-        points = [(found["vgain_null_v"], found["vphase_null_v"])] + CORNERS_OF_BOX
-        figures = {"mu_min": port_mu(env, points)}
-        worst = inner_rms(env, points)
-        figures["osc_uv"] = 1e6 * max(worst.values())
-        figures.update({f"{name}_uv": 1e6 * value for name, value in worst.items()})
-        figures["core_ua"] = found["core_ua"]
-    except SimulationError as error:
-        print(f"stability: {error}", file=sys.stderr)
-        return 1
-    spice.report(figures)
-    return 0
+    return spice.bench_at_null("stability", measure)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,5 @@
 """Supply current enabled and powered down, from one transient per control point."""
 
-import sys
-
 import numpy as np
 
 from .spice import SimulationError
@@ -70,17 +68,8 @@ def summarise(points, results):
 def main():
     from . import spice
 
-    log = lambda text: print(text, file=sys.stderr)
-    try:
-        env, found = spice.null_point(log)
-        gain, phase = found["vgain_null_v"], found["vphase_null_v"]
-        figures = measure(env, [(gain, phase), (0.0, phase), (1.2, phase)])
-        figures["core_ua"] = found["core_ua"]
-    except SimulationError as error:
-        print(f"supply: {error}", file=sys.stderr)
-        return 1
-    spice.report(figures)
-    return 0
+    return spice.bench_at_null(
+        "supply", lambda env, gain, phase: measure(env, [(gain, phase), (0.0, phase), (1.2, phase)]))
 
 
 if __name__ == "__main__":

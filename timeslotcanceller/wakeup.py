@@ -103,20 +103,9 @@ def judge(centers, gains, reference):
 
 
 def main():
-    import sys
-
     from . import spice
 
-    log = lambda text: print(text, file=sys.stderr)
-    try:
-        env, found = spice.null_point(log)
-        figures = measure(env, found["vgain_null_v"], found["vphase_null_v"], log)
-        figures["core_ua"] = found["core_ua"]
-    except SimulationError as error:
-        print(f"wakeup: {error}", file=sys.stderr)
-        return 1
-    spice.report(figures)
-    return 0
+    return spice.bench_at_null("wakeup", measure)
 
 
 if __name__ == "__main__":
