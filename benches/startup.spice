@@ -13,9 +13,9 @@ rlna_ramp lna_ramp 0 50
 rvg_ramp vg_ramp 0 1k
 rvp_ramp vp_ramp 0 1k
 
-* en edge at 20 ns with the supply up
-vedge vdd_edge 0 {vdd}
-ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
+* en edge at 300 ns with the supply up since 0
+vedge vdd_edge 0 pwl(0 0 1n {vdd})
+ven en_src 0 pwl(0 0 300n 0 300.1n {vdd})
 ren_edge en_src en_edge 100
 xedge tx_edge txo_edge lna_edge vg_edge vp_edge en_edge vdd_edge 0 timeslotcanceller
 rtx_edge tx_edge 0 50
@@ -28,11 +28,13 @@ rvp_edge vp_src vp_edge 1k
 
 .options method=gear reltol=1e-4
 
+* Both supplies start from zero, so the run starts from rest (uic) and needs no operating
+* point, which a dead core at -40 C can make unsolvable.
 .control
 save @q.xramp.xbias.xq1.qnpn13g2[ic] @q.xedge.xbias.xq1.qnpn13g2[ic]
-tran 0.1n 1.2u 0 0.5n
+tran 0.1n 1.2u 0 0.5n uic
 meas tran core_ramp find @q.xramp.xbias.xq1.qnpn13g2[ic] at=1.2u
-meas tran core_edge find @q.xedge.xbias.xq1.qnpn13g2[ic] at=220n
+meas tran core_edge find @q.xedge.xbias.xq1.qnpn13g2[ic] at=500n
 let core_ramp_ua = core_ramp*1e6
 let core_en_ua = core_edge*1e6
 let core_ua = min(core_ramp_ua, core_en_ua)

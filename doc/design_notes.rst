@@ -130,8 +130,27 @@ Path gain short at slow_hot
    200 ohm       0.27   235 K        0.38 V
    ============  =====  ===========  ==============
 
-   The last row was taken: a light VGA input load puts more of the gain ahead of the noisy
-   stages, and k = 0.27 keeps about 2 dB of gain above the leakage at slow_hot.
+   The last row was taken at first: a light VGA input load puts more of the gain ahead of the
+   noisy stages, and k = 0.27 kept about 2 dB of gain above the leakage at slow_hot.
+
+Noise at the fast corner
+   After the RTPS was rebuilt for range (below), the first full run gave 446 K at fast and
+   385 K at typical, with the varactor banks now a large share. The fast corner has the most
+   path gain, so its null sits at the smallest share of the VGA current and every later source
+   counts most there. Lowering the injection coupling moves the nulls up the VGA range:
+
+   =====  ===============  ===============================
+   k      added at fast    slow_hot
+   =====  ===============  ===============================
+   0.27   442 K            290 K
+   0.22   322 K            227 K, null at vgain 0.35 V
+   0.20   279 K            200 K, null at vgain 0.17 V
+   0.18   238 K            no null: vgain stops at 0 V, 22.8 dB
+   =====  ===============  ===============================
+
+   k = 0.20 was taken. The gain of the VGA and the buffer rests partly on gm, so the path gain
+   still spreads by about 5 dB between fast and slow_hot, and that spread is what leaves so
+   little room between noise at fast and gain at slow_hot.
 
 Null outside the phase range
    The first assembly put the antiphase point of the duplexer leakage about 30 degrees outside

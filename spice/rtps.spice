@@ -32,6 +32,7 @@ xblock_coupled  turn_b   b       cap_cmim w=14.0u l=14.0u
 xshunt_b        b        gnd     gnd coil l=97p q=15
 xloads a b vtune gnd rtps_loads
 
-* The coupler carries no DC from in to out, so out is held at gnd here.
-xbleed out gnd gnd rppd w=0.5u l=9.6u m=1 b=0
+* The coupler carries no DC from in to out, so a choke holds out at gnd. A resistor here
+* would leave the buffer coupling caps to settle for tens of nanoseconds after enable.
+xchoke out gnd gnd coil l=1n q=15
 .ends rtps

@@ -9,11 +9,11 @@ xline_out tx_out gnd cap_cmim w=5u l=5u
 .ends coupler
 
 * Injection transformer: the primary carries the buffer current from vdd, the secondary is a
-* parallel tank at lna_in (1.1 nH, Q = 12, about 2.3 kohm) that passes about 0.13 of it.
+* parallel tank at lna_in (1.1 nH, Q = 12, about 2.3 kohm) that passes about 0.1 of it.
 * The secondary is wound so that the antiphase point of the duplexer leakage falls near the
 * middle of the RTPS range at every corner.
 .subckt injection collector supply lna_in gnd
-xwinding supply collector gnd lna_in gnd xfmr lp=225p ls=1.1n k=0.27
+xwinding supply collector gnd lna_in gnd xfmr lp=225p ls=1.1n k=0.2
 xtank lna_in gnd cap_cmim w=3.9u l=3.9u
 .ends injection
 
