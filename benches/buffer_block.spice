@@ -1,4 +1,4 @@
-* injection buffer block bench at 28 GHz
+Injection buffer block bench at 28 GHz
 
 xbuf in out ibias vcas vdd 0 inj_buffer
 

@@ -1,4 +1,4 @@
-* vga block bench at 28 GHz
+VGA block bench at 28 GHz
 
 xvga in out vgain ibias vcas vdd 0 vga
 

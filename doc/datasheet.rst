@@ -65,4 +65,5 @@ run that starts enabled. en rises at 10 ns, falls at 160 ns and rises again at 2
 Results
 -------
 
-RESULTS
+The table of results is in the README, from the same run. Both plots were made by
+``doc/plots.py`` from the run folder of that run.

@@ -60,8 +60,8 @@ Power-down current of the control interface
    lv NMOS leak about 10 nA per um of width at ff and 85 C, and a PMOS mirror copied that into
    the supply (0.57 uA). M15, gated by the bias line, cuts the path.
 
-Avalanche in a PTAT helper
-   A PTAT helper for the buffer with its collector at vdd drew avalanche base current at the
+Avalanche in a PTAT branch
+   A PTAT branch for the buffer with its collector at vdd drew avalanche base current at the
    fast corner (Vcb near 1.1 V) and pulled Q1 down to 2.35 mA. It was removed.
 
 RTPS

@@ -1,7 +1,8 @@
 * timeslotcanceller: 28 GHz transmit-leakage canceller
 
 * Input coupler on the PA-input line: the primary and the two shunt MIMs form a 50 ohm pi
-* section, the secondary gives about -6 dB to the VGA for about 1.8 dB of line loss
+* section. Into 50 ohm the secondary couples -7.7 dB for 1.4 dB of line loss; in the macro it
+* drives the light VGA input load through a series MIM.
 .subckt coupler tx_in tx_out sample gnd
 xline_in tx_in gnd cap_cmim w=5u l=5u
 xwinding tx_in tx_out sample gnd gnd xfmr lp=250p ls=250p k=0.7
