@@ -134,7 +134,7 @@ Path gain short at slow_hot
    noisy stages, and k = 0.27 kept about 2 dB of gain above the leakage at slow_hot.
 
 Noise at the fast corner
-   After the RTPS was rebuilt for range (below), the first full run gave 446 K at fast and
+   After the RTPS was rebuilt for range, the first full run gave 446 K at fast and
    385 K at typical, with the varactor banks now a large share. The fast corner has the most
    path gain, so its null sits at the smallest share of the VGA current and every later source
    counts most there. Lowering the injection coupling moves the nulls up the VGA range:

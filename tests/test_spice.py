@@ -7,17 +7,6 @@ from timeslotcanceller import spice
 from conftest import CASES
 
 
-def test_values_are_read_by_name():
-    found = spice.values("gain_db = 2.5\nrange_db=21e0\n", ["gain_db", "range_db"])
-    assert found == {"gain_db": 2.5, "range_db": 21.0}
-
-
-@pytest.mark.parametrize("text", ["gain_db = \n", "gain_db = 2.5dB\n", "other = 1\n"])
-def test_missing_or_garbled_value_fails(text):
-    with pytest.raises(spice.SimulationError):
-        spice.values(text, ["gain_db"])
-
-
 @pytest.mark.parametrize("line", [
     "Error: no such vector v(lna_in)",
     "doAnalyses: TRAN:  Timestep too small; time = 1e-9",

@@ -18,7 +18,6 @@ _ERROR = re.compile(
     r"doAnalyses|iteration limit|gmin stepping failed|source stepping failed",
     re.IGNORECASE,
 )
-_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class SimulationError(RuntimeError):
@@ -111,19 +110,6 @@ def records(output, tag, fields):
     if not rows:
         raise SimulationError(f"no {tag} lines in the simulator output")
     return rows
-
-
-def values(output, names):
-    """Values printed as 'name = number'; each must appear and parse."""
-    found = {}
-    for name in names:
-        matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE)
-        if not matches:
-            raise SimulationError(f"{name} missing from the simulator output")
-        if not re.fullmatch(_NUMBER, matches[-1]):
-            raise SimulationError(f"{name} is not a number: {matches[-1]}")
-        found[name] = float(matches[-1])
-    return found
 
 
 def table(path, columns):

@@ -58,8 +58,9 @@ at all five corners without the full sign-off, and `make sweeps` runs the longer
 
 The project needs ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy,
 scipy, scikit-rf and pytest, and `signoff`, the project's sign-off command. Only a run whose last
-line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`, which CI prints.
+line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
+in `signoff/pending`, which CI prints. The datasheet plots are redrawn from a run folder by
+`python3 doc/plots.py build/signoff/timeslotcanceller/spec`, which also needs matplotlib.
 
 ## Ports
 
