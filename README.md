@@ -51,8 +51,8 @@ Two commands set up and check the design (after the tools below are installed):
     make null      # the main job: null search at the typical corner
     make check     # the tests, then signoff on each configuration in signoff/
 
-`make check` is the test command that CI runs; on 8 cores `.ci/run` takes about 21 minutes,
-20 of them in signoff. `make corners` runs the search, wake-up and noise
+`make check` is the test command that CI runs; on 8 cores `.ci/run` took 25 minutes on a clean
+clone, 24.5 of them in signoff. `make corners` runs the search, wake-up and noise
 at all five corners without the full sign-off, and `make sweeps` runs the longer records
 (30 mismatch samples, compression and stability at every corner).
 
