@@ -1,5 +1,9 @@
 """Noise added at lna_in, referred to the antenna source, from two .noise runs."""
 
+import re
+
+from .spice import SimulationError
+
 BOLTZMANN = 1.380649e-23
 
 
@@ -10,10 +14,8 @@ def added_kelvin(inoise_with, inoise_without, resistance=50.0):
     """
     for value in (inoise_with, inoise_without, resistance):
         if not isinstance(value, (int, float)) or value != value or value in (float("inf"), float("-inf")):
-            from .spice import SimulationError
             raise SimulationError(f"noise input is not a finite number: {value!r}")
     if inoise_with <= 0 or inoise_without <= 0 or resistance <= 0:
-        from .spice import SimulationError
         raise SimulationError("noise densities and the source resistance must be positive")
     return (inoise_with ** 2 - inoise_without ** 2) / (4 * BOLTZMANN * resistance)
 
@@ -21,7 +23,6 @@ def added_kelvin(inoise_with, inoise_without, resistance=50.0):
 def shares(contributions, total):
     """Each block's share of the total, in percent."""
     if total <= 0:
-        from .spice import SimulationError
         raise SimulationError("total noise must be positive")
     return {name: 100.0 * value / total for name, value in contributions.items()}
 
@@ -50,10 +51,6 @@ def _body(vdd, gain, phase):
 
 def spectra(output):
     """Every 'name = value' of the noise plot, as a dict of floats."""
-    import re
-
-    from .spice import SimulationError
-
     found = {}
     for name, value in re.findall(r"^(inoise_spectrum|onoise_\S+)\s*=\s*(\S+)", output, re.MULTILINE):
         try:
@@ -87,8 +84,7 @@ def measure(env, gain, phase):
     without = "\n".join(line for line in fixture.splitlines() if not line.startswith("xdut "))
     body = _body(env["vdd"], gain, phase)
     output_with = spice.run(spice.deck("noise with the macro", env, body), env["folder"], "noise_with")
-    text = spice.deck("noise without the macro", env, without + "\n" + body,
-                      fixture=False)
+    text = spice.deck("noise without the macro", env, without + "\n" + body, fixture=False)
     output_without = spice.run(text, env["folder"], "noise_without")
     with_macro, without_macro = spectra(output_with), spectra(output_without)
     added = added_kelvin(with_macro["inoise_spectrum"], without_macro["inoise_spectrum"])

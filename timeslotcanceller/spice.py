@@ -36,7 +36,6 @@ def environment():
             raise SimulationError(f"{names[key]} names no file: {found[key]}")
     found["folder"].mkdir(parents=True, exist_ok=True)
     found["vdd"] = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    found["corner"] = os.environ.get("SIGNOFF_CORNER", "")
     return found
 
 
@@ -139,9 +138,9 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
-def setup(gain, phase, tone_ac=0, tone_sin=0, pa_ac=0):
+def setup(gain, phase, tone_ac=0, tone_sin=0, pa_ac=0, supply="{vdd}"):
     """Supply and the fixture's parameters for one control point and source set-up."""
-    return (f"vdd vdd 0 {{vdd}}\n.param vgain_v={gain:.7f} vphase_v={phase:.7f} "
+    return (f"vdd vdd 0 {supply}\n.param vgain_v={gain:.7f} vphase_v={phase:.7f} "
             f"tone_ac={tone_ac} tone_sin={tone_sin} pa_ac={pa_ac}")
 
 

@@ -97,11 +97,9 @@ def _inner_body(vdd, gain, phase, data):
     from . import spice
 
     probes = " ".join(INNER_NODES.values())
-    kick_end = KICK + 2e-11
+    supply = f"pwl(0 {vdd} {KICK} {vdd} {KICK + 1e-11} {vdd + 0.01} {KICK + 2e-11} {vdd})"
     return "\n".join([
-        spice.setup(gain, phase).replace("vdd vdd 0 {vdd}",
-                                         f"vdd vdd 0 pwl(0 {vdd} {KICK} {vdd} {KICK + 1e-11} {vdd + 0.01} "
-                                         f"{kick_end} {vdd})"),
+        spice.setup(gain, phase, supply=supply),
         f"ven en_src 0 pwl(0 0 {EN_EDGE} 0 {EN_EDGE + 1e-10} {vdd})",
         f"ikick_lna 0 lna_in pulse(0 100u {KICK} 5p 5p 10p)",
         f"ikick_tx 0 tx_in pulse(0 100u {KICK} 5p 5p 10p)",

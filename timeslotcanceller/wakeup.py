@@ -71,7 +71,7 @@ def _deck_body(vdd, gain, phase, data, edges):
     ])
 
 
-def measure(env, gain, phase, log=print):
+def measure(env, gain, phase):
     """Settling of both enable edges against the gain of the enabled operating point."""
     from . import spice, tone
 
