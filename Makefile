@@ -7,7 +7,7 @@ CONFIG := signoff/timeslotcanceller.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists test check null corners sweeps clean
+.PHONY: all netlists test check null corners sweeps mismatch clean
 
 all: netlists
 
@@ -35,8 +35,11 @@ corners: netlists
 	signoff sim $(CONFIG) nullsearch wakeup noise --corner typical,slow,fast,slow_hot,fast_cold
 
 sweeps: netlists
-	signoff sim $(CONFIG) nullsearch --samples 30
-	signoff sim $(CONFIG) compression stability --corner typical,slow,fast,slow_hot,fast_cold
+	signoff sim $(CONFIG) compression stability soa --corner typical,slow,fast,slow_hot,fast_cold -j $(JOBS)
+
+mismatch: netlists
+	signoff sim $(CONFIG) nullsearch --corner typical --samples 100 -j $(JOBS)
+	signoff sim $(CONFIG) nullsearch --corner slow_hot --samples 30 -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -29,4 +29,13 @@ xload vdd vga_out gnd coil l=700p
 xrtps vga_out buffer_in vphase gnd rtps
 xbuffer buffer_in buffer_out ibuf vcas vdd gnd inj_buffer
 xinjection buffer_out vdd lna_in gnd injection
+
+* Supply decoupling
+* The load coil and the injection primary return 28 GHz current through vdd, so each tap has
+* its own MIM bank. The rail's bond wire rings with them near 1 GHz; the third bank behind
+* about 7 ohm, close to the ring's characteristic impedance, damps it.
+xdecap_load vdd gnd cap_cmim w=60u l=60u
+xdecap_injection vdd gnd cap_cmim w=60u l=60u
+xdecap_damp vdd damp cap_cmim w=80u l=80u
+xdamp damp gnd gnd rppd w=40u l=0.8u
 .ends timeslotcanceller

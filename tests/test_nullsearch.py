@@ -33,7 +33,7 @@ def analytic(monkeypatch):
 
 
 def test_search_finds_a_known_null_within_a_millivolt(analytic):
-    (gain, phase), fitted, count = nullsearch.search({}, log=lambda text: None)
+    (gain, phase), fitted, count, _ = nullsearch.search({}, log=lambda text: None)
     assert abs(gain - NULL[0]) < 1e-3 and abs(phase - NULL[1]) < 1e-3
     assert abs(fitted[0] - NULL[0]) < 1e-4 and abs(fitted[1] - NULL[1]) < 1e-4
     assert count + 3 <= 300
@@ -53,10 +53,62 @@ def test_fitted_plane_zero_of_a_linear_residual():
 def test_cancellation_is_off_over_null_and_takes_the_deeper_candidate(analytic):
     near, far = (NULL[0] + 2e-4, NULL[1]), (NULL[0] + 2e-2, NULL[1])
     for candidates in ([near, far], [far, near]):
-        cancel_db, point, core = nullsearch.cancellation({"vdd": 1.8}, candidates)
-        assert point == near
-        assert cancel_db > 60
-        assert core == 20.0
+        result = nullsearch.cancellation({"vdd": 1.8}, candidates)
+        assert result["null"] == near
+        assert result["cancel_db"] > 60
+        assert result["core_ua"] == 20.0
+
+
+def test_gain_margin_is_the_path_at_zero_vgain_over_the_leakage(analytic):
+    # the fake disabled point is 1e-3 + 0j and the enabled residual is the path less the leakage
+    near = (NULL[0] + 1e-4, NULL[1])
+    result = nullsearch.cancellation({"vdd": 1.8}, [near])
+    expected = abs(residual(0.0, NULL[1]) - (1e-3 + 0j)) / 1e-3
+    assert result["gain_margin_db"] == pytest.approx(20 * math.log10(expected), abs=1e-9)
+    assert result["leakage"] == pytest.approx(1e-3)
+
+
+def test_margin_below_the_leakage_is_negative(monkeypatch):
+    def evaluate(env, points, name, enabled=None):
+        rows = []
+        for (gain, phase), level in zip(points, enabled):
+            value = 1e-3 + 0j if level == 0 else (1e-3 - 0.5e-3 + 0j if gain == 0.0 else 1e-6 + 0j)
+            rows.append([gain, phase, value.real, value.imag, 20.0, level])
+        return rows
+
+    monkeypatch.setattr(nullsearch, "evaluate", evaluate)
+    result = nullsearch.cancellation({"vdd": 1.8}, [(0.3, 0.5)])
+    assert result["gain_margin_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-9)
+
+
+def linear_rows(slope_gain, slope_phase):
+    rows = []
+    for gain in (0.4000, 0.4005, 0.4010):
+        for phase in (0.7000, 0.7005, 0.7010):
+            value = (gain - 0.4005) * slope_gain + (phase - 0.7005) * slope_phase
+            rows.append([gain, phase, value.real, value.imag, 20.0, 1.8])
+    return rows
+
+
+def test_tolerance_of_a_linear_residual():
+    # 30 dB below 1 mV is 31.6 uV: 31.6 uV / (0.1 V/V) = 316 uV, / (0.02 V/V) = 1.58 mV
+    rows = linear_rows(0.1 * (0.6 + 0.8j), 0.02j)
+    gain, phase = nullsearch.tolerance(rows, 1e-3)
+    assert gain == pytest.approx(1e-3 * 10 ** -1.5 / 0.1, rel=1e-6)
+    assert phase == pytest.approx(1e-3 * 10 ** -1.5 / 0.02, rel=1e-6)
+    swapped = nullsearch.tolerance(linear_rows(0.02j, 0.1 * (0.6 + 0.8j)), 1e-3)
+    assert swapped == pytest.approx((phase, gain), rel=1e-6)
+
+
+@pytest.mark.parametrize("leakage", [0.0, -1e-3, float("nan")])
+def test_tolerance_needs_a_leakage(leakage):
+    with pytest.raises(spice.SimulationError):
+        nullsearch.tolerance(linear_rows(0.1, 0.02j), leakage)
+
+
+def test_tolerance_without_slope_fails():
+    with pytest.raises(spice.SimulationError, match="no slope"):
+        nullsearch.tolerance(linear_rows(0.0, 0.02j), 1e-3)
 
 
 def test_null_on_the_box_edge_is_reported(monkeypatch):
@@ -64,7 +116,7 @@ def test_null_on_the_box_edge_is_reported(monkeypatch):
         return [[g, p, g + 0.01, 0.0, 20.0, 1.8] for g, p in points]
 
     monkeypatch.setattr(nullsearch, "evaluate", evaluate)
-    (gain, _), _, _ = nullsearch.search({}, log=lambda text: None)
+    (gain, _), _, _, _ = nullsearch.search({}, log=lambda text: None)
     assert gain == 0.0
 
 

@@ -48,11 +48,12 @@ def test_garbled_s_parameters_fail():
 
 @pytest.mark.parametrize("quiet_first", [True, False])
 def test_worst_inner_rms_in_either_order(quiet_first):
-    time = np.linspace(0, 100e-9, 200001)
+    time = np.linspace(0, 102e-9, 200001)
     quiet = [np.zeros_like(time) for _ in stability.INNER_NODES]
     loud = [np.zeros_like(time) for _ in stability.INNER_NODES]
     loud[1] = 1e-3 * np.sin(2 * np.pi * 30e9 * time)
-    runs = [(time, quiet), (time, loud)] if quiet_first else [(time, loud), (time, quiet)]
+    runs = [(time, quiet, stability.WINDOW), (time, loud, stability.EDGE_WINDOW)]
+    runs = runs if quiet_first else runs[::-1]
     worst = stability.worst_rms(runs)
     name = list(stability.INNER_NODES)[1]
     assert worst[name] == pytest.approx(1e-3 / np.sqrt(2), rel=0.02)
@@ -62,4 +63,4 @@ def test_worst_inner_rms_in_either_order(quiet_first):
 def test_inner_run_missing_a_net_fails():
     time = np.linspace(0, 100e-9, 1001)
     with pytest.raises(SimulationError):
-        stability.worst_rms([(time, [np.zeros_like(time)])])
+        stability.worst_rms([(time, [np.zeros_like(time)], stability.WINDOW)])

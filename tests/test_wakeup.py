@@ -44,13 +44,13 @@ def test_tail_that_repeats_after_each_edge_is_caught():
 
 def test_phase_error_alone_counts():
     centers = np.arange(0, wakeup.END, PERIOD) + PERIOD / 2
-    gain = np.exp(1j * np.where(centers > 60e-9, 0.0, 0.3))
+    gain = np.exp(1j * np.where(centers > wakeup.RISE_1 + 50e-9, 0.0, 0.3))
     assert wakeup.settle_time(centers, gain, wakeup.RISE_1, wakeup.FALL, 1.0) == pytest.approx(50e-9, abs=0.1e-9)
 
 
 def test_never_settling_gives_the_whole_window():
     centers, gain = waveform(10e-9, 10e-9)
-    assert wakeup.settle_time(centers, gain, wakeup.RISE_1, wakeup.FALL, 2.0) == pytest.approx(150e-9)
+    assert wakeup.settle_time(centers, gain, wakeup.RISE_1, wakeup.FALL, 2.0) == pytest.approx(120e-9)
 
 
 def test_reference_of_zero_fails():

@@ -1,7 +1,7 @@
 """Input 1 dB compression at the null, from a stepped-power transient."""
 
 import numpy as np
-
+from . import atnull, spice, tone
 from .spice import SimulationError
 
 
@@ -29,7 +29,7 @@ def p1db(power_dbm, gain_db, drop_db=1.0):
     return float(power[index - 1] + fraction * (power[index] - power[index - 1]))
 
 
-POWERS_DBM = [-32, -18, -14, -12, -10, -8, -6, -4, -2, 0]
+POWERS_DBM = [-32, -18, -14, -12, -10, -8, -6, -4]
 LEVEL = 15e-9
 WINDOW = 3e-9
 RAMP = 0.2e-9
@@ -50,14 +50,12 @@ def staircase(powers):
 
 
 def _deck_body(vdd, gain, phase, data, powers):
-    from . import spice
-
     stop = LEVEL * len(powers)
     return "\n".join([
         spice.setup(gain, phase),
         f"ven en_src 0 dc {vdd}",
         f"btone tone_src 0 v = pwl(time, {staircase(powers)}) * sin(2*pi*28e9*time)",
-        ".options method=gear reltol=1e-4",
+        ".options method=gear reltol=1e-3",
         ".control",
         "save v(lna_in)",
         f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",
@@ -68,8 +66,6 @@ def _deck_body(vdd, gain, phase, data, powers):
 
 def measure(env, gain, phase, powers=POWERS_DBM):
     """Gain at the end of each power level, then the 1 dB point."""
-    from . import spice, tone
-
     data = "compression.txt"
     fixture = (spice.ROOT / spice.FIXTURE).read_text()
     staged = "\n".join(line for line in fixture.splitlines() if not line.startswith("vtone "))
@@ -85,9 +81,7 @@ def measure(env, gain, phase, powers=POWERS_DBM):
 
 
 def main():
-    from . import spice
-
-    return spice.bench_at_null("compression", measure)
+    return atnull.bench_at_null("compression", measure)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,9 @@
 
 import re
 
+from . import atnull, spice
 from .spice import SimulationError
+
 
 BOLTZMANN = 1.380649e-23
 
@@ -35,8 +37,6 @@ GROUPS = {
 
 
 def _body(vdd, gain, phase):
-    from . import spice
-
     return "\n".join([
         spice.setup(gain, phase),
         f"ven en_src 0 dc {vdd}",
@@ -78,8 +78,6 @@ def by_block(found):
 
 
 def measure(env, gain, phase):
-    from . import spice
-
     fixture = (spice.ROOT / spice.FIXTURE).read_text()
     without = "\n".join(line for line in fixture.splitlines() if not line.startswith("xdut "))
     body = _body(env["vdd"], gain, phase)
@@ -99,9 +97,7 @@ def measure(env, gain, phase):
 
 
 def main():
-    from . import spice
-
-    return spice.bench_at_null("noise", measure)
+    return atnull.bench_at_null("noise", measure)
 
 
 if __name__ == "__main__":

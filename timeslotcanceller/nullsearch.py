@@ -9,9 +9,10 @@ from . import spice
 
 BOX = (0.0, 1.2)
 COARSE = 9
-LOCAL = 5
+LOCAL = 3
 STEP_END = 1e-3
 CORE_MIN_UA = 5.0
+TOLERANCE_DB = 30
 
 
 def grid(center, step, points, box=BOX):
@@ -67,7 +68,8 @@ def residual(row):
 def search(env, log=print):
     """Coarse grid, then local grids shrinking by two until the step is under 1 mV.
 
-    Returns the best grid point, the zero of a plane fitted to the last grid, and the count.
+    Returns the best grid point, the zero of a plane fitted to the last grid, the count of
+    points and the rows of the last grid.
     """
     step = (BOX[1] - BOX[0]) / (COARSE - 1)
     rows = evaluate(env, grid((0.6, 0.6), step, COARSE), "coarse")
@@ -84,7 +86,19 @@ def search(env, log=print):
         best = min(last, key=residual)
         log(f"level {level}: step {1e3 * step:.3g} mV, best {best[0]:.4f} V / {best[1]:.4f} V, "
             f"{20 * math.log10(max(residual(best), 1e-30)):.1f} dBV")
-    return (best[0], best[1]), plane_zero(last), count
+    return (best[0], best[1]), plane_zero(last), count, last
+
+
+def plane(rows):
+    """Complex plane fitted to the rows: centre, offset there and the slope in each control."""
+    gain = np.array([row[0] for row in rows])
+    phase = np.array([row[1] for row in rows])
+    value = np.array([complex(row[2], row[3]) for row in rows])
+    center = (gain.mean(), phase.mean())
+    design = np.column_stack([np.ones_like(gain), gain - center[0], phase - center[1]])
+    coefficients, *_ = np.linalg.lstsq(design.astype(complex), value, rcond=None)
+    offset, slope_gain, slope_phase = coefficients
+    return center, offset, slope_gain, slope_phase
 
 
 def plane_zero(rows):
@@ -93,13 +107,7 @@ def plane_zero(rows):
     Near the null the residual is close to linear in both controls, so the zero of the fit
     lies well inside the last grid step. Returns None when the fit is singular.
     """
-    gain = np.array([row[0] for row in rows])
-    phase = np.array([row[1] for row in rows])
-    value = np.array([complex(row[2], row[3]) for row in rows])
-    center = (gain.mean(), phase.mean())
-    design = np.column_stack([np.ones_like(gain), gain - center[0], phase - center[1]])
-    coefficients, *_ = np.linalg.lstsq(design.astype(complex), value, rcond=None)
-    offset, slope_gain, slope_phase = coefficients
+    center, offset, slope_gain, slope_phase = plane(rows)
     matrix = np.array([[slope_gain.real, slope_phase.real], [slope_gain.imag, slope_phase.imag]])
     if abs(np.linalg.det(matrix)) < 1e-30:
         return None
@@ -108,33 +116,63 @@ def plane_zero(rows):
     return clip(center[0] + delta[0]), clip(center[1] + delta[1])
 
 
-def cancellation(env, candidates):
-    """Disabled point and every candidate in one run; the deepest candidate is the null.
+def tolerance(rows, leakage, depth_db=TOLERANCE_DB):
+    """Offset of each control alone from the null that still leaves depth_db, in volts.
 
-    Returns the cancellation in dB, the null's controls and the core current there.
+    The residual grows as the fitted slope times the offset, so the offset is the leakage
+    over the slope, less the depth.
     """
-    points = [candidates[0]] + list(candidates)
-    enabled = [0.0] + [env["vdd"]] * len(candidates)
+    _, _, slope_gain, slope_phase = plane(rows)
+    if leakage <= 0 or not np.isfinite(leakage):
+        raise spice.SimulationError("the leakage must be finite and positive")
+    if min(abs(slope_gain), abs(slope_phase)) < 1e-9 * leakage:
+        raise spice.SimulationError("a control has no slope at the null: the fit is singular")
+    allowed = leakage * 10 ** (-depth_db / 20)
+    return allowed / abs(slope_gain), allowed / abs(slope_phase)
+
+
+def cancellation(env, candidates):
+    """Disabled point, every candidate and vgain 0 V at the first candidate's vphase, in one run.
+
+    The deepest candidate is the null. Returns the cancellation in dB, the null's controls, the
+    core current there, the leakage and the path gain margin: the path at vgain 0 V over the
+    leakage, in dB.
+    """
+    widest = (BOX[0], candidates[0][1])
+    points = [candidates[0]] + list(candidates) + [widest]
+    enabled = [0.0] + [env["vdd"]] * (len(candidates) + 1)
     rows = evaluate(env, points, "final", enabled=enabled)
-    off, nulls = rows[0], rows[1:]
+    off, nulls, full = rows[0], rows[1:-1], rows[-1]
     null = min(nulls, key=residual)
-    if residual(null) <= 0:
-        raise spice.SimulationError("null residual is exactly zero: the output was not read")
-    return 20 * math.log10(residual(off) / residual(null)), (null[0], null[1]), null[4]
+    if residual(null) <= 0 or residual(off) <= 0:
+        raise spice.SimulationError("a residual is exactly zero: the output was not read")
+    path = complex(full[2] - off[2], full[3] - off[3])
+    return {
+        "cancel_db": 20 * math.log10(residual(off) / residual(null)),
+        "null": (null[0], null[1]),
+        "core_ua": null[4],
+        "leakage": residual(off),
+        "gain_margin_db": 20 * math.log10(abs(path) / residual(off)),
+    }
 
 
 def find(env, log=print):
-    best, fitted, count = search(env, log)
+    best, fitted, count, last = search(env, log)
     candidates = [best] + ([fitted] if fitted is not None and fitted != best else [])
-    cancel_db, (gain, phase), core_ua = cancellation(env, candidates)
+    result = cancellation(env, candidates)
+    gain, phase = result["null"]
+    tolerance_gain, tolerance_phase = tolerance(last, result["leakage"])
     edge = min(gain - BOX[0], BOX[1] - gain, phase - BOX[0], BOX[1] - phase)
     return {
-        "cancel_db": cancel_db,
+        "cancel_db": result["cancel_db"],
         "vgain_null_v": gain,
         "vphase_null_v": phase,
         "edge_distance_v": edge,
-        "core_ua": core_ua,
-        "ac_points": count + 1 + len(candidates),
+        "gain_margin_db": result["gain_margin_db"],
+        "vgain_tolerance_mv": 1e3 * tolerance_gain,
+        "vphase_tolerance_mv": 1e3 * tolerance_phase,
+        "core_ua": result["core_ua"],
+        "ac_points": count + len(candidates) + 2,
     }
 
 

@@ -138,34 +138,17 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
+def rail(supply="{vdd}"):
+    """The supply source and the rail from it to the macro's vdd pin; current is i(vsupply)."""
+    return "\n".join([
+        f"vsupply supply 0 {supply}",
+        "* 1 nH for a 1 mm bond wire, 0.5 ohm for the package and the on-chip rail",
+        "lrail supply rail 1n",
+        "rrail rail vdd 0.5",
+    ])
+
+
 def setup(gain, phase, tone_ac=0, tone_sin=0, pa_ac=0, supply="{vdd}"):
     """Supply and the fixture's parameters for one control point and source set-up."""
-    return (f"vdd vdd 0 {supply}\n.param vgain_v={gain:.7f} vphase_v={phase:.7f} "
+    return (rail(supply) + f"\n.param vgain_v={gain:.7f} vphase_v={phase:.7f} "
             f"tone_ac={tone_ac} tone_sin={tone_sin} pa_ac={pa_ac}")
-
-
-def null_point(log):
-    """Run the null search for this corner and return (env, figures of the search)."""
-    from . import nullsearch
-
-    env = environment()
-    found = nullsearch.find(env, log)
-    log(f"null at vgain {found['vgain_null_v']:.4f} V, vphase {found['vphase_null_v']:.4f} V, "
-        f"{found['cancel_db']:.1f} dB")
-    return env, found
-
-
-def bench_at_null(name, measure):
-    """Command bench: search the null, then measure(env, vgain, vphase) there; exit status."""
-    import sys
-
-    log = lambda text: print(text, file=sys.stderr)
-    try:
-        env, found = null_point(log)
-        figures = measure(env, found["vgain_null_v"], found["vphase_null_v"])
-        figures["core_ua"] = found["core_ua"]
-    except SimulationError as error:
-        print(f"{name}: {error}", file=sys.stderr)
-        return 1
-    report(figures)
-    return 0

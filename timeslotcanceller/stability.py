@@ -3,6 +3,7 @@
 import numpy as np
 import skrf
 
+from . import atnull, inner, spice
 from .spice import SimulationError
 
 
@@ -35,16 +36,24 @@ INNER_NODES = {
     "ptat_core": "v(xdut.xbias.vbe)",
     "lna_in": "v(lna_in)",
 }
-EN_EDGE, KICK, WINDOW = 2e-9, 30e-9, (60e-9, 100e-9)
+# RF loops: enabled from the start and kicked at once, judged 30 to 70 ns after the kick
+KICK, WINDOW = 0.5e-9, (30.5e-9, 70.5e-9)
 
-# Trapezoidal at a 1 ps cap: a coarser step damps a growing mode until it looks settled
+# Trapezoidal at a 2 ps cap. Trapezoidal integration keeps the amplitude of a mode that it
+# samples five times a period (100 GHz), while a 0.1 ns cap damps a 40 GHz growing mode until
+# it looks settled.
 TRANSIENT_OPTIONS = ".options method=trap reltol=1e-4"
-TRANSIENT = f"tran 1p {WINDOW[1]:.4g} 0 1p"
+TRANSIENT = f"tran 2p {WINDOW[1]:.4g} 0 2p"
+
+# Bias loops: an enable edge at the null, judged 60 to 100 ns after it. Their rings are
+# tens of nanoseconds long, so a 10 ps cap resolves them.
+EN_EDGE, EDGE_WINDOW = 2e-9, (62e-9, 102e-9)
+EDGE_TRANSIENT = f"tran 10p {EDGE_WINDOW[1]:.4g} 0 10p"
 
 
 def _ports_body(vdd, points, data):
     lines = [
-        f"vdd vdd 0 {vdd}",
+        spice.rail(vdd),
         "vport1 tx_in 0 dc 0 ac 1 portnum 1 z0 50",
         "vport2 lna_in 0 dc 0 ac 1 portnum 2 z0 50",
         "rpa_input tx_out 0 50",
@@ -73,8 +82,6 @@ def _ports_body(vdd, points, data):
 
 
 def port_mu(env, points):
-    from . import spice
-
     data = "ports_"
     text = spice.deck("port stability", env, _ports_body(env["vdd"], points, data), fixture=False)
     spice.run(text, env["folder"], "ports")
@@ -93,48 +100,52 @@ def least_mu(networks):
     return min(float(np.min(mu(net))) for net in networks)
 
 
-def _inner_body(vdd, gain, phase, data):
-    from . import spice
-
+def _inner_body(vdd, gain, phase, data, edge):
     probes = " ".join(INNER_NODES.values())
-    supply = f"pwl(0 {vdd} {KICK} {vdd} {KICK + 1e-11} {vdd + 0.01} {KICK + 2e-11} {vdd})"
+    if edge:
+        supply, enable, transient = "{vdd}", f"pwl(0 0 {EN_EDGE} 0 {EN_EDGE + 1e-10} {vdd})", EDGE_TRANSIENT
+        kicks = []
+    else:
+        supply = f"pwl(0 {vdd} {KICK} {vdd} {KICK + 1e-11} {vdd + 0.01} {KICK + 2e-11} {vdd})"
+        enable, transient = f"dc {vdd}", TRANSIENT
+        kicks = [f"ikick_lna 0 lna_in pulse(0 100u {KICK} 5p 5p 10p)",
+                 f"ikick_tx 0 tx_in pulse(0 100u {KICK} 5p 5p 10p)"]
     return "\n".join([
         spice.setup(gain, phase, supply=supply),
-        f"ven en_src 0 pwl(0 0 {EN_EDGE} 0 {EN_EDGE + 1e-10} {vdd})",
-        f"ikick_lna 0 lna_in pulse(0 100u {KICK} 5p 5p 10p)",
-        f"ikick_tx 0 tx_in pulse(0 100u {KICK} 5p 5p 10p)",
+        f"ven en_src 0 {enable}",
+        *kicks,
         TRANSIENT_OPTIONS,
         ".control",
         f"save {probes}",
-        TRANSIENT,
+        transient,
         f"wrdata {data} {probes}",
         ".endc",
     ])
 
 
 def inner_rms(env, points):
-    """Largest detrended RMS over the inner nets and control points, in volts."""
-    from . import inner, spice
+    """Largest detrended RMS over the inner nets, in volts.
 
+    Every control point is kicked while enabled; the first point also gets an enable edge.
+    """
     runs = []
-    for index, (gain, phase) in enumerate(points):
-        data = f"inner_{index}.txt"
-        text = spice.deck(f"inner stability {index}", env, _inner_body(env["vdd"], gain, phase, data))
-        spice.run(text, env["folder"], f"inner_{index}", minutes=40)
-        runs.append(spice.table(env["folder"] / data, len(INNER_NODES)))
+    cases = [(point, False, WINDOW) for point in points] + [(points[0], True, EDGE_WINDOW)]
+    for index, ((gain, phase), edge, window) in enumerate(cases):
+        name = f"inner_{'edge' if edge else index}"
+        text = spice.deck(f"inner stability {name}", env, _inner_body(env["vdd"], gain, phase, f"{name}.txt", edge))
+        spice.run(text, env["folder"], name, minutes=40)
+        runs.append((*spice.table(env["folder"] / f"{name}.txt", len(INNER_NODES)), window))
     return worst_rms(runs)
 
 
 def worst_rms(runs):
-    """Per inner net, the largest detrended RMS over all runs of (time, waves)."""
-    from . import inner
-
+    """Per inner net, the largest detrended RMS over all runs of (time, waves, window)."""
     worst = {}
-    for time, waves in runs:
+    for time, waves, window in runs:
         if len(waves) != len(INNER_NODES):
             raise SimulationError("an inner stability run lacks a net")
         for name, wave in zip(INNER_NODES, waves):
-            worst[name] = max(worst.get(name, 0.0), inner.detrended_rms(time, wave, *WINDOW))
+            worst[name] = max(worst.get(name, 0.0), inner.detrended_rms(time, wave, *window))
     return worst
 
 
@@ -149,9 +160,7 @@ def measure(env, gain, phase):
 
 
 def main():
-    from . import spice
-
-    return spice.bench_at_null("stability", measure)
+    return atnull.bench_at_null("stability", measure)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
 """Complex amplitude and gain of a tone, one value per period."""
 
 import numpy as np
-
 from .spice import SimulationError
+
 
 SAMPLES = 64
 

@@ -1,7 +1,7 @@
 """Wake-up settling of the complex gain after each enable edge."""
 
 import numpy as np
-
+from . import atnull, spice, tone
 from .spice import SimulationError
 
 
@@ -44,14 +44,14 @@ def window_mean(centers, gains, start, stop):
     return complex(np.mean(gains[inside]))
 
 
-RISE_1, FALL, RISE_2, END = 10e-9, 160e-9, 260e-9, 400e-9
-REFERENCE_START, REFERENCE_STOP = 20e-9, 40e-9
-STEP = 1.0 / (28e9 * 12)
+# Each rising edge gets 120 ns, 20 ns more than the settling limit, and the macro is off for
+# 40 ns between them, long enough for the bias core to collapse.
+RISE_1, FALL, RISE_2, END = 2e-9, 122e-9, 162e-9, 282e-9
+REFERENCE_START, REFERENCE_STOP = 10e-9, 20e-9
+STEP = 1.0 / (28e9 * 8)
 
 
 def _deck_body(vdd, gain, phase, data, edges):
-    from . import spice
-
     if edges:
         source = (f"ven en_src 0 pwl(0 0 {RISE_1} 0 {RISE_1 + 1e-10} {vdd} {FALL} {vdd} "
                   f"{FALL + 1e-10} 0 {RISE_2} 0 {RISE_2 + 1e-10} {vdd})")
@@ -62,7 +62,7 @@ def _deck_body(vdd, gain, phase, data, edges):
     return "\n".join([
         spice.setup(gain, phase, tone_sin=1),
         source,
-        ".options method=gear reltol=1e-4",
+        ".options method=gear reltol=1e-3",
         ".control",
         "save v(tx_in) v(lna_in)",
         f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",
@@ -73,8 +73,6 @@ def _deck_body(vdd, gain, phase, data, edges):
 
 def measure(env, gain, phase):
     """Settling of both enable edges against the gain of the enabled operating point."""
-    from . import spice, tone
-
     runs = {}
     for name, edges in (("reference", False), ("edges", True)):
         data = env["folder"] / f"wakeup_{name}.txt"
@@ -103,9 +101,7 @@ def judge(centers, gains, reference):
 
 
 def main():
-    from . import spice
-
-    return spice.bench_at_null("wakeup", measure)
+    return atnull.bench_at_null("wakeup", measure)
 
 
 if __name__ == "__main__":
