@@ -28,13 +28,13 @@ def average(time, current, start, stop):
 
 def _deck_body(vdd, gain, phase, data):
     probes = " ".join(PROBES.values())
-    pins = " ".join(f"-i({source})" for source in PINS.values())
+    pins = " ".join(f"i({source})" for source in PINS.values())
     return "\n".join([
         spice.setup(gain, phase),
         f"ven en_src 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + 1e-10} {vdd} {EN_FALL} {vdd} {EN_FALL + 1e-10} 0)",
         ".options method=gear reltol=1e-4",
         ".control",
-        f"save {' '.join(f'i({source})' for source in PINS.values())} {probes}",
+        f"save {pins} {probes}",
         f"tran 0.1n {END:.4g} 0 2n",
         f"wrdata {data} {pins} {probes}",
         ".endc",
@@ -49,8 +49,9 @@ def measure(env, points):
         body = _deck_body(env["vdd"], gain, phase, data)
         spice.run(spice.deck(f"supply {index}", env, body), env["folder"], f"supply_{index}")
         time, waves = spice.table(env["folder"] / data, len(PINS) + len(PROBES))
-        on = average(time, waves[0], *ON_WINDOW)
-        off = {pin: average(time, wave, *OFF_WINDOW) for pin, wave in zip(PINS, waves)}
+        # a source's current flows into its positive node, so the pin draws its negative
+        on = -average(time, waves[0], *ON_WINDOW)
+        off = {pin: -average(time, wave, *OFF_WINDOW) for pin, wave in zip(PINS, waves)}
         lines = {name: 1e3 * average(time, wave, *OFF_WINDOW) for name, wave in zip(PROBES, waves[len(PINS):])}
         results.append((on, off, lines))
     return summarise(points, results)

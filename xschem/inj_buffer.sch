@@ -4,102 +4,123 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=in}
-C {devices/opin.sym} -300 -170 0 0 {name=p2 lab=out}
-C {devices/iopin.sym} -300 -140 0 0 {name=p3 lab=ibias}
-C {devices/ipin.sym} -300 -110 0 0 {name=p4 lab=vcas}
-C {devices/iopin.sym} -300 -80 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -300 -50 0 0 {name=p6 lab=gnd}
-T {Replica and base feed} 0 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R4 w=5.000e-07 l=1.068e-04 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 -130 0 1 {name=l7 lab=ibias}
-C {devices/lab_pin.sym} 0 -70 0 1 {name=l8 lab=rep_base}
-T {cancels the Q1 base current drop and loss} 40 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 200 -100 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 220 -130 0 1 {name=l9 lab=ibias}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l10 lab=rep_base}
-C {devices/lab_pin.sym} 220 -70 0 1 {name=l11 lab=rep_emit}
-C {devices/lab_pin.sym} 220 -100 0 1 {name=l12 lab=gnd}
-T {1:20 replica of Q1} 240 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 220 60 0 0 {name=R5 w=1.000e-06 l=2.476e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l13 lab=rep_emit}
-C {devices/lab_pin.sym} 220 90 0 1 {name=l14 lab=gnd}
-T {20 x the Q1 DC emitter resistance} 260 100 0 0 0.15 0.15 {}
-T {plus the Q4 to Q1 density step} 260 120 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=R1 w=1.000e-06 l=8.899e-07 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 -130 0 1 {name=l15 lab=ibias}
-C {devices/lab_pin.sym} 400 -70 0 1 {name=l16 lab=feed}
-C {sg13g2_pr/cap_cmim.sym} 400 60 0 0 {name=C1 model=cap_cmim w=1.820e-05 l=1.820e-05 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 30 0 1 {name=l17 lab=feed}
-C {devices/lab_pin.sym} 400 90 0 1 {name=l18 lab=gnd}
-T {base line tau 4.4 ns at slow} 440 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 560 -100 0 0 {name=R2 w=5.000e-07 l=3.620e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 560 -130 0 1 {name=l19 lab=feed}
-C {devices/lab_pin.sym} 560 -70 0 1 {name=l20 lab=base1}
-T {Input match} 700 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=R3 w=6.000e-06 l=7.007e-07 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 700 -130 0 1 {name=l21 lab=in}
-C {devices/lab_pin.sym} 700 -70 0 1 {name=l22 lab=shunt}
-T {with the Q1 branch, 24 mS at 28 GHz} 740 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 700 60 0 0 {name=C2 model=cap_cmim w=5.768e-05 l=5.768e-05 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 30 0 1 {name=l23 lab=shunt}
-C {devices/lab_pin.sym} 700 90 0 1 {name=l24 lab=gnd}
-T {5 pF keeps the shunt nearly real} 740 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 850 60 0 0 {name=C3 model=cap_cmim w=2.823e-05 l=2.823e-05 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 850 30 0 1 {name=l25 lab=in}
-C {devices/lab_pin.sym} 850 90 0 1 {name=l26 lab=base1}
-T {RF core} 1000 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 1100 100 0 0 {name=Q1A model=npn13G2 spiceprefix=X Nx=3}
-C {devices/lab_pin.sym} 1120 70 0 1 {name=l27 lab=casc}
-C {devices/lab_pin.sym} 1080 100 0 0 {name=l28 lab=base1}
-C {devices/lab_pin.sym} 1120 130 0 1 {name=l29 lab=emit1a}
-C {devices/lab_pin.sym} 1120 100 0 1 {name=l30 lab=gnd}
-T {2 x Nx=3: least input C for the gm, rb 19 ohm} 1140 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1120 260 0 0 {name=R6 w=1.005e-04 l=5.039e-07 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1120 230 0 1 {name=l31 lab=emit1a}
-C {devices/lab_pin.sym} 1120 290 0 1 {name=l32 lab=emit_dc}
-C {sg13g2_pr/npn13G2.sym} 1300 100 0 0 {name=Q1B model=npn13G2 spiceprefix=X Nx=3}
-C {devices/lab_pin.sym} 1320 70 0 1 {name=l33 lab=casc}
-C {devices/lab_pin.sym} 1280 100 0 0 {name=l34 lab=base1}
-C {devices/lab_pin.sym} 1320 130 0 1 {name=l35 lab=emit1b}
-C {devices/lab_pin.sym} 1320 100 0 1 {name=l36 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1320 260 0 0 {name=R7 w=1.005e-04 l=5.039e-07 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1320 230 0 1 {name=l37 lab=emit1b}
-C {devices/lab_pin.sym} 1320 290 0 1 {name=l38 lab=emit_dc}
-T {shares the current, gm 80 mS at 28 GHz} 1360 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1120 420 0 0 {name=R9 w=1.200e-05 l=7.003e-07 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1120 390 0 1 {name=l39 lab=emit_dc}
-C {devices/lab_pin.sym} 1120 450 0 1 {name=l40 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1320 420 0 0 {name=C9 model=cap_cmim w=5.159e-05 l=5.159e-05 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 390 0 1 {name=l41 lab=emit_dc}
-C {devices/lab_pin.sym} 1320 450 0 1 {name=l42 lab=gnd}
-T {RF short below R6 and R7} 1360 460 0 0 0.15 0.15 {}
-T {R9 adds the DC drop that holds Q1 to the replica across the density step;} 1100 520 0 0 0.15 0.15 {}
-T {C9 keeps it out of the gain.} 1100 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1200 -100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=10}
-C {devices/lab_pin.sym} 1220 -130 0 1 {name=l43 lab=out}
-C {devices/lab_pin.sym} 1180 -100 0 0 {name=l44 lab=base_cas}
-C {devices/lab_pin.sym} 1220 -70 0 1 {name=l45 lab=casc}
-C {devices/lab_pin.sym} 1220 -100 0 1 {name=l46 lab=gnd}
-T {Nx=10: lifts casc for Q1 at 85 C} 1240 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 -100 0 0 {name=R8 w=1.000e-06 l=3.598e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1500 -130 0 1 {name=l47 lab=vcas}
-C {devices/lab_pin.sym} 1500 -70 0 1 {name=l48 lab=base_cas}
-C {sg13g2_pr/cap_cmim.sym} 1500 60 0 0 {name=C4 model=cap_cmim w=2.823e-05 l=2.823e-05 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 30 0 1 {name=l49 lab=base_cas}
-C {devices/lab_pin.sym} 1500 90 0 1 {name=l50 lab=gnd}
-T {tau 2.8 ns at slow with 1 kohm at vcas} 1540 100 0 0 0.15 0.15 {}
-T {Wire load estimates} 1700 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 -100 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1700 -130 0 1 {name=l51 lab=in}
-C {devices/lab_pin.sym} 1700 -70 0 1 {name=l52 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1820 -100 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -130 0 1 {name=l53 lab=base1}
-C {devices/lab_pin.sym} 1820 -70 0 1 {name=l54 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1940 -100 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1940 -130 0 1 {name=l55 lab=casc}
-C {devices/lab_pin.sym} 1940 -70 0 1 {name=l56 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 2060 -100 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 2060 -130 0 1 {name=l57 lab=out}
-C {devices/lab_pin.sym} 2060 -70 0 1 {name=l58 lab=gnd}
-T {Estimates until extraction, 5 fF on the short base net} 1700 -200 0 0 0.15 0.15 {}
+T {Replica and base feed} -620 -520 0 0 0.3 0.3 {}
+T {Input match} -620 -180 0 0 0.3 0.3 {}
+T {RF core} 240 -520 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -620 -380 0 1 {name=p3 lab=ibias}
+C {devices/ipin.sym} -620 -100 0 0 {name=p1 lab=in}
+C {devices/opin.sym} 600 -260 0 0 {name=p2 lab=out}
+C {devices/ipin.sym} 480 -200 0 1 {name=p4 lab=vcas}
+C {devices/iopin.sym} 600 -440 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -620 400 0 1 {name=p6 lab=gnd}
+N -620 -380 -400 -380 {lab=ibias}
+N -400 -380 -280 -380 {lab=ibias}
+N -280 -380 80 -380 {lab=ibias}
+C {sg13g2_pr/rppd.sym} -400 -310 0 0 {name=R4 w=5.000e-07 l=1.068e-04 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {cancels the Q1 base current drop} -390 -470 0 0 0.15 0.15 {}
+N -400 -380 -400 -340 {lab=ibias}
+N -400 -280 -400 -250 {lab=rep_base}
+N -400 -250 -320 -250 {lab=rep_base}
+C {sg13g2_pr/npn13G2.sym} -300 -250 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+T {1:20 replica of Q1} -250 -300 0 0 0.15 0.15 {}
+N -280 -380 -280 -280 {lab=ibias}
+N -280 -250 -250 -250 {lab=gnd}
+C {devices/lab_pin.sym} -250 -250 0 1 {name=l1 lab=gnd}
+N -280 -220 -280 -190 {lab=rep_emit}
+C {sg13g2_pr/rppd.sym} -280 -160 0 0 {name=R5 w=1.000e-06 l=2.476e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {20 x the Q1 DC emitter drop plus the density step} -260 -150 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -280 -130 1 0 {name=l2 lab=gnd}
+N 80 -380 80 -340 {lab=ibias}
+C {sg13g2_pr/rppd.sym} 80 -310 0 0 {name=R1 w=1.000e-06 l=8.899e-07 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 80 -280 80 -250 {lab=feed}
+N 80 -250 80 -220 {lab=feed}
+N 80 -250 140 -250 {lab=feed}
+C {sg13g2_pr/cap_cmim.sym} 140 -220 0 0 {name=C1 model=cap_cmim w=1.820e-05 l=1.820e-05 m=1 spiceprefix=X}
+T {base line tau 4.4 ns at slow} 160 -240 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 140 -190 1 0 {name=l3 lab=gnd}
+C {sg13g2_pr/rppd.sym} 80 -190 0 0 {name=R2 w=5.000e-07 l=3.620e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 80 -160 80 -100 {lab=base1}
+N -620 -100 -560 -100 {lab=in}
+N -560 -100 -480 -100 {lab=in}
+N -480 -100 -90 -100 {lab=in}
+C {sg13g2_pr/cap_cpara.sym} -560 -70 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+T {wire load estimates} -620 420 0 0 0.15 0.15 {}
+N -560 -40 -560 400 {lab=gnd}
+C {sg13g2_pr/rppd.sym} -480 -70 0 0 {name=R3 w=6.000e-06 l=7.007e-07 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {with the Q1 branch, 24 mS at 28 GHz} -460 -60 0 0 0.15 0.15 {}
+N -480 -40 -480 0 {lab=shunt}
+C {sg13g2_pr/cap_cmim.sym} -480 30 0 0 {name=C2 model=cap_cmim w=5.768e-05 l=5.768e-05 m=1 spiceprefix=X}
+T {5 pF keeps the shunt nearly real} -460 40 0 0 0.15 0.15 {}
+N -480 60 -480 400 {lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} -60 -100 3 0 {name=C3 model=cap_cmim w=2.823e-05 l=2.823e-05 m=1 spiceprefix=X}
+N -30 -100 20 -100 {lab=base1}
+N 20 -100 80 -100 {lab=base1}
+C {sg13g2_pr/cap_cpara.sym} 20 -70 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 20 -40 1 0 {name=l4 lab=gnd}
+N 80 -100 80 100 {lab=base1}
+N 20 100 80 100 {lab=base1}
+N 80 100 140 100 {lab=base1}
+C {sg13g2_pr/npn13G2.sym} 0 100 0 1 {name=Q1A model=npn13G2 spiceprefix=X Nx=3}
+T {2 x Nx=3: least input C for the gm, rb 19 ohm} -200 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 160 100 0 0 {name=Q1B model=npn13G2 spiceprefix=X Nx=3}
+N -20 100 -50 100 {lab=gnd}
+C {devices/lab_pin.sym} -50 100 0 0 {name=l5 lab=gnd}
+N 180 100 210 100 {lab=gnd}
+C {devices/lab_pin.sym} 210 100 0 1 {name=l6 lab=gnd}
+N -20 70 -20 -20 {lab=casc}
+N 180 70 180 -20 {lab=casc}
+N -20 -20 180 -20 {lab=casc}
+N 180 -20 300 -20 {lab=casc}
+N 300 -20 420 -20 {lab=casc}
+C {sg13g2_pr/cap_cpara.sym} 300 10 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 300 40 1 0 {name=l7 lab=gnd}
+N -20 130 -20 160 {lab=emit1a}
+C {sg13g2_pr/rppd.sym} -20 190 0 0 {name=R6 w=1.005e-04 l=5.039e-07 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 180 130 180 160 {lab=emit1b}
+C {sg13g2_pr/rppd.sym} 180 190 0 0 {name=R7 w=1.005e-04 l=5.039e-07 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {shares the current, gm 80 mS at 28 GHz} 200 200 0 0 0.15 0.15 {}
+N -20 220 -20 250 {lab=emit_dc}
+N 180 220 180 250 {lab=emit_dc}
+N -20 250 40 250 {lab=emit_dc}
+N 40 250 120 250 {lab=emit_dc}
+N 120 250 180 250 {lab=emit_dc}
+N 40 250 40 280 {lab=emit_dc}
+C {sg13g2_pr/rppd.sym} 40 310 0 0 {name=R9 w=1.200e-05 l=7.003e-07 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 120 250 120 280 {lab=emit_dc}
+C {sg13g2_pr/cap_cmim.sym} 120 310 0 0 {name=C9 model=cap_cmim w=5.159e-05 l=5.159e-05 m=1 spiceprefix=X}
+T {R9 holds Q1 to the replica across the density step;} 160 300 0 0 0.15 0.15 {}
+T {C9 keeps it out of the gain} 160 320 0 0 0.15 0.15 {}
+N 40 340 40 400 {lab=gnd}
+N 120 340 120 400 {lab=gnd}
+N -620 400 -560 400 {lab=gnd}
+N -560 400 -480 400 {lab=gnd}
+N -480 400 40 400 {lab=gnd}
+N 40 400 120 400 {lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 400 -50 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=10}
+T {Nx=10: lifts casc for Q1 at 85 C} 450 -30 0 0 0.15 0.15 {}
+N 420 -50 450 -50 {lab=gnd}
+C {devices/lab_pin.sym} 450 -50 0 1 {name=l8 lab=gnd}
+N 340 -50 380 -50 {lab=base_cas}
+N 280 -50 340 -50 {lab=base_cas}
+C {sg13g2_pr/rppd.sym} 340 -110 0 0 {name=R8 w=1.000e-06 l=3.598e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {tau 2.8 ns at slow with 1 kohm at vcas} 360 -140 0 0 0.15 0.15 {}
+N 340 -80 340 -50 {lab=base_cas}
+N 340 -200 340 -140 {lab=vcas}
+N 340 -200 480 -200 {lab=vcas}
+C {sg13g2_pr/cap_cmim.sym} 280 -80 2 0 {name=C4 model=cap_cmim w=2.823e-05 l=2.823e-05 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -110 3 0 {name=l9 lab=gnd}
+N 420 -80 420 -260 {lab=out}
+N 420 -260 520 -260 {lab=out}
+N 520 -260 600 -260 {lab=out}
+C {sg13g2_pr/cap_cpara.sym} 520 -230 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 520 -200 1 0 {name=l10 lab=gnd}
+C {devices/lab_pin.sym} -400 -250 0 0 {name=l11 lab=rep_base}
+C {devices/lab_pin.sym} -280 -190 0 0 {name=l12 lab=rep_emit}
+C {devices/lab_pin.sym} 80 -250 0 0 {name=l13 lab=feed}
+C {devices/lab_pin.sym} -480 0 0 0 {name=l14 lab=shunt}
+C {devices/lab_pin.sym} 80 -100 0 1 {name=l15 lab=base1}
+C {devices/lab_pin.sym} 300 -20 0 1 {name=l16 lab=casc}
+C {devices/lab_pin.sym} -20 160 0 0 {name=l17 lab=emit1a}
+C {devices/lab_pin.sym} 180 160 0 1 {name=l18 lab=emit1b}
+C {devices/lab_pin.sym} 40 250 0 0 {name=l19 lab=emit_dc}
+C {devices/lab_pin.sym} 340 -50 0 1 {name=l20 lab=base_cas}
