@@ -8,8 +8,16 @@ rin source in 50
 rout out 0 50
 vtune drive 0 dc 0
 rtune drive vtune 1k
+ven en 0 dc {vdd}
 
-xrtps in out vtune 0 rtps
+xrtps in out vtune en 0 rtps
+
+* one load bank alone for its Q, on its own copy of the control
+vbank bank_a 0 dc 0 ac 1
+vtune_bank drive_bank 0 dc 0
+rtune_bank drive_bank vtune_bank 1k
+xbank bank_a bank_b vtune_bank en 0 rtps_loads
+rbank_b bank_b 0 1e6
 
 .control
 setplot const
@@ -19,16 +27,20 @@ let vt = vstep*vector(121)
 let phase = vector(121)
 let loss = vector(121)
 let match = vector(121)
+let bank_q = vector(121)
 
 * Sweep vtune in 10 mV steps
 let k = 0
 while const.k < const.npoints
   let vnow = const.vt[const.k]
   alter vtune dc = $&vnow
+  alter vtune_bank dc = $&vnow
   ac lin 1 28e9 28e9
   let const.phase[const.k] = 180/pi*ph(v(out))
   let const.loss[const.k] = -db(v(out))
   let const.match[const.k] = db(v(in) - 1)
+  let ybank = -i(vbank)
+  let const.bank_q[const.k] = abs(imag(ybank))/real(ybank)
   destroy
   let const.k = const.k + 1
 end
@@ -107,5 +119,20 @@ echo "s11_worst_db = $&s11_worst"
 echo "vtune_mid = $&vmid"
 echo "slope_max_deg_per_mv = $&slope_max"
 echo "tuning_span_v = $&span"
+let q_0 = bank_q[0]
+let q_mid = bank_q[60]
+let q_max = bank_q[npoints-1]
+let q_min = minimum(bank_q)
+echo "load_q_at_0 = $&q_0"
+echo "load_q_mid = $&q_mid"
+echo "load_q_at_max = $&q_max"
+echo "load_q_min = $&q_min"
+
+* control pin with en low: the ladders open
+alter ven dc = 0
+alter vtune dc = 1.2
+op
+let ioff = -i(vtune) * 1e9
+echo "vtune_off_na = $&ioff"
 .endc
 .end

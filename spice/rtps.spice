@@ -20,7 +20,7 @@ xcap_thr_iso  through  isolated cap_cmim w=8.61u l=8.61u
 * Each load passes a parallel resonance (shunt coil against the varactor bank) and sweeps
 * 200 to 225 degrees. The series coil and MIM turn the load so that its lossiest state, at
 * the resonance, meets the coupler's lowest round-trip loss.
-.subckt rtps in out vtune gnd
+.subckt rtps in out vtune en gnd
 xhybrid in through coupled out gnd hybrid
 
 * Load networks
@@ -30,7 +30,7 @@ xshunt_a        a        gnd     gnd coil l=97p q=15
 xseries_coupled coupled  turn_b   gnd coil l=58p q=15
 xblock_coupled  turn_b   b       cap_cmim w=14.0u l=14.0u
 xshunt_b        b        gnd     gnd coil l=97p q=15
-xloads a b vtune gnd rtps_loads
+xloads a b vtune en gnd rtps_loads
 
 * The coupler carries no DC from in to out, so a choke holds out at gnd. A resistor here
 * would leave the buffer coupling caps to settle for tens of nanoseconds after enable.

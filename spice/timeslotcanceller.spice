@@ -26,7 +26,7 @@ xmatch sample vga_in cap_cmim w=12.8u l=12.8u
 xvga vga_in vga_out vgain ivga vcas vdd gnd vga
 xload vdd vga_out gnd coil l=700p
 
-xrtps vga_out buffer_in vphase gnd rtps
+xrtps vga_out buffer_in vphase en gnd rtps
 xbuffer buffer_in buffer_out ibuf vcas vdd gnd inj_buffer
 xinjection buffer_out vdd lna_in gnd injection
 
