@@ -23,7 +23,7 @@ xbias en vdd gnd ivga ibuf vcas bias
 
 xcoupler tx_in tx_out sample gnd coupler
 xmatch sample vga_in cap_cmim w=12.8u l=12.8u
-xvga vga_in vga_out vgain ivga vcas vdd gnd vga
+xvga vga_in vga_out vgain en ivga vcas vdd gnd vga
 xload vdd vga_out gnd coil l=700p
 
 xrtps vga_out buffer_in vphase gnd rtps
