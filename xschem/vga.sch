@@ -31,7 +31,7 @@ C {sg13g2_pr/rppd.sym} -360 -180 0 0 {name=R1 w=1.000e-06 l=8.899e-07 model=rppd
 C {devices/lab_pin.sym} -360 -210 0 0 {name=l1 sig_type=std_logic lab=ibias}
 N -360 -150 -360 -120 {}
 N -360 -120 -360 -90 {}
-C {sg13g2_pr/cap_cmim.sym} -460 -90 0 0 {name=C1 model=cap_cmim w=25.7e-06 l=25.7e-06 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -460 -90 0 0 {name=C1 model=cap_cmim w=27e-06 l=27e-06 m=1 spiceprefix=X}
 N -360 -120 -460 -120 {}
 N -460 -120 -460 -120 {}
 C {devices/lab_pin.sym} -460 -60 0 1 {name=l2 sig_type=std_logic lab=gnd}
@@ -108,11 +108,11 @@ N 230 -260 230 -300 {}
 C {devices/lab_pin.sym} 230 -300 0 1 {name=l13 sig_type=std_logic lab=base_cas}
 C {sg13g2_pr/rppd.sym} 640 -270 0 0 {name=R17 w=5.000e-07 l=2.000e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 640 -240 640 -120 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 760 -460 0 0 {name=M22 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 -460 0 0 {name=M22 l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.87p ad=0.87p ps=6.58u pd=6.58u"}
 N 780 -490 780 -560 {}
 C {devices/lab_pin.sym} 740 -460 0 0 {name=l14 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 780 -460 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 760 -360 0 0 {name=M23 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 -360 0 0 {name=M23 l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.87p ad=0.87p ps=6.58u pd=6.58u"}
 C {devices/lab_pin.sym} 780 -360 0 1 {name=l16 sig_type=std_logic lab=vdd}
 N 780 -430 780 -390 {}
 N 740 -360 720 -360 {}
@@ -136,17 +136,18 @@ N 740 -80 720 -80 {}
 N 720 -80 720 -130 {}
 N 720 -130 780 -130 {}
 N 780 -50 780 320 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 -180 0 0 {name=M26 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 -180 0 0 {name=M27 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
 C {devices/lab_pin.sym} 940 -180 0 1 {name=l19 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 900 -180 0 0 {name=l20 sig_type=std_logic lab=en}
-N 940 -300 940 -210 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 -80 0 0 {name=M27 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
-C {devices/lab_pin.sym} 940 -80 0 1 {name=l21 sig_type=std_logic lab=gnd}
+N 940 -300 940 -240 {}
+N 940 -240 940 -210 {}
+N 900 -180 880 -180 {}
+N 880 -180 880 -240 {}
+N 880 -240 940 -240 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 -80 0 0 {name=M26 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
+C {devices/lab_pin.sym} 940 -80 0 1 {name=l20 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 900 -80 0 0 {name=l21 sig_type=std_logic lab=en}
 N 940 -150 940 -130 {}
 N 940 -130 940 -110 {}
-N 900 -80 880 -80 {}
-N 880 -80 880 -130 {}
-N 880 -130 940 -130 {}
 N 940 -50 940 320 {}
 N -740 -560 100 -560 {}
 N 100 -560 780 -560 {}
@@ -249,12 +250,12 @@ N -100 940 -100 1000 {}
 N -100 1000 -80 1000 {}
 N -40 1030 -40 1560 {}
 N -760 1120 -300 1120 {}
-C {sg13g2_pr/rppd.sym} -300 1150 0 0 {name=R11 w=5.000e-07 l=1.184e-04 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 1150 0 0 {name=R11 w=5.000e-07 l=5.9200e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} -320 1250 0 0 {name=M21 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.9p ad=1.45p ps=21.16u pd=10.58u"}
 C {devices/lab_pin.sym} -300 1250 0 1 {name=l38 sig_type=std_logic lab=gnd}
 N -300 1180 -300 1220 {}
 N -400 1250 -340 1250 {}
-C {sg13g2_pr/rppd.sym} -300 1370 0 0 {name=R12 w=5.000e-07 l=4.838e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 1370 0 0 {name=R12 w=5.000e-07 l=2.4190e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N -300 1280 -300 1310 {}
 N -300 1310 -300 1340 {}
 N -300 1400 -300 1560 {}
@@ -388,7 +389,7 @@ T {tau 3.7 ns at slow with 1 kohm at vcas} -300 -480 0 0 0.15 0.15 {}
 T {C5 to C8: wire load estimates until extraction} 320 -540 0 0 0.15 0.15 {}
 T {Power-down hold of casc. With the bias off it keeps casc} 960 -480 0 0 0.15 0.15 {}
 T {near vdd/2, so Q1, Q2 and Q3 stay below 1.6 V Vce.} 960 -460 0 0 0.15 0.15 {}
-T {M22, M23 2u/1u recharge casc within ns after en falls.} 960 -440 0 0 0.15 0.15 {}
+T {M22, M23 3u/1u recharge casc within ns after en falls.} 960 -440 0 0 0.15 0.15 {}
 T {M24, M25 0.3u/10u: two Vt cap the hold level} 960 -40 0 0 0.15 0.15 {}
 T {at tens of nA in power-down.} 960 -20 0 0 0.15 0.15 {}
 T {M26, M27 clamp casc while the cascode bases} 960 0 0 0 0.15 0.15 {}
@@ -403,7 +404,8 @@ T {M20 thick oxide on vcas: Q5 below 1.6 V Vce with the bias off} -740 480 0 0 0
 T {M1 to M3 thick oxide: their drains fall to 0 V with the bias off.} 120 470 0 0 0.15 0.15 {}
 T {M2 is the pair tail, M3 half of it.} 120 490 0 0 0.15 0.15 {}
 T {vgain x 0.29 keeps the tail in saturation at 1.62 V.} -740 1420 0 0 0.15 0.15 {}
-T {M21 opens the divider with en low: vgain draws no current.} -740 1440 0 0 0.15 0.15 {}
+T {43 kohm: 2 ns to wake. M21 opens the divider with en low,} -740 1440 0 0 0.15 0.15 {}
+T {so vgain draws no current in power-down.} -740 1460 0 0 0.15 0.15 {}
 T {250 ohm: Q3 nearly off at vgain 0} -180 680 0 0 0.15 0.15 {}
 T {M7 and M8 take half the tail, so each pull carries} 280 900 0 0 0.15 0.15 {}
 T {only the excess and neither base is pulled at the crossing.} 280 920 0 0 0.15 0.15 {}
