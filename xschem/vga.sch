@@ -388,7 +388,7 @@ T {R8, C3 and R9, C4: matched base RC,} -300 -500 0 0 0.15 0.15 {}
 T {tau 3.7 ns at slow with 1 kohm at vcas} -300 -480 0 0 0.15 0.15 {}
 T {C5 to C8: wire load estimates until extraction} 320 -540 0 0 0.15 0.15 {}
 T {Power-down hold of casc. With the bias off it keeps casc} 960 -480 0 0 0.15 0.15 {}
-T {near vdd/2, so Q1, Q2 and Q3 stay below 1.6 V Vce.} 960 -460 0 0 0.15 0.15 {}
+T {at 1.1 to 1.5 V, so Q1, Q2 and Q3 stay below 1.6 V Vce.} 960 -460 0 0 0.15 0.15 {}
 T {M22, M23 3u/1u recharge casc within ns after en falls.} 960 -440 0 0 0.15 0.15 {}
 T {M24, M25 0.3u/10u: two Vt cap the hold level} 960 -40 0 0 0.15 0.15 {}
 T {at tens of nA in power-down.} 960 -20 0 0 0.15 0.15 {}
