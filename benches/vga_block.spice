@@ -29,6 +29,7 @@ rload out vdd 50
 
 .control
 set noaskquit
+set num_threads=1
 setplot const
 let steps = 49
 let vg = vector(steps) * 0.025
