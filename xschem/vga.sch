@@ -48,16 +48,16 @@ N -240 0 -240 -60 {}
 N -240 -60 -40 -60 {}
 N -40 -60 -40 0 {}
 N -40 0 -20 0 {}
-C {sg13g2_pr/rppd.sym} -160 90 0 0 {name=R6 w=2.160e-05 l=2.220e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -160 90 0 0 {name=R6 w=2.160e-05 l=5.201e-07 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N -160 30 -160 60 {}
-C {sg13g2_pr/rppd.sym} 20 90 0 0 {name=R7 w=2.160e-05 l=2.220e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 90 0 0 {name=R7 w=2.160e-05 l=5.201e-07 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 20 30 20 60 {}
 N -160 120 -160 160 {}
 N 20 120 20 160 {}
 N -160 160 -70 160 {}
 N -70 160 20 160 {}
 N 20 160 120 160 {}
-C {sg13g2_pr/rppd.sym} -70 220 0 0 {name=R15 w=4.150e-05 l=5.287e-07 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -70 220 0 0 {name=R15 w=1.360e-05 l=5.287e-07 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N -70 160 -70 190 {}
 N -70 250 -70 320 {}
 C {sg13g2_pr/cap_cmim.sym} 120 220 0 0 {name=C9 model=cap_cmim w=5.159e-05 l=5.159e-05 m=1 spiceprefix=X}
@@ -379,7 +379,7 @@ T {R3 200 ohm: more signal at Q1, less weight on later noise} -740 200 0 0 0.15 
 T {R1, C1: base line filter, tau 4 ns at slow. The larger C1 turns Q1} -740 -300 0 0 0.15 0.15 {}
 T {on after the cascode bases at the en edge, so Q2 and Q3 keep Vce below 1.6 V} -740 -280 0 0 0.15 0.15 {}
 T {2 x Nx=3: less input C, rb 19 ohm} -260 -120 0 0 0.15 0.15 {}
-T {R6, R7 30 ohm: RF degeneration, so the gain rests less on re} -260 280 0 0 0.15 0.15 {}
+T {R6, R7 9.5 ohm: light RF degeneration; more costs gain ahead of the noisy stages} -260 280 0 0 0.15 0.15 {}
 T {R15 tops the DC drop up to 70 mV, so Q1 tracks the replica} 160 280 0 0 0.15 0.15 {}
 T {across the density step. C9 keeps R15 out of the gain.} 160 300 0 0 0.15 0.15 {}
 T {Nx=10: low re keeps the range at 85 C} 360 -200 0 0 0.15 0.15 {}
