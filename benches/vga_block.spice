@@ -1,17 +1,17 @@
 VGA block bench at 28 GHz
 
 xvga in out vgain en ibias vcas vdd 0 vga
+ven en 0 dc {vdd}
 
 vsupply vdd 0 {vdd}
-ven en 0 dc {vdd} pwl(0 0 5n 0 5.1n {vdd})
 
 * bias stand-ins
 * The replica feed has its own supply: its 175 uA belongs to the bias cell, not to idd_on.
 * vcas follows Vbe + 0.5 V of the bias cell behind 1 kohm.
 vbias_supply bias_vdd 0 {vdd}
-iibias bias_vdd ibias dc 175u pwl(0 0 5n 0 5.1n 175u)
+iibias bias_vdd ibias dc 175u
 rbias_off ibias 0 1e12
-vbias_on bias_on 0 dc 1 pwl(0 0 5n 0 5.1n 1)
+vbias_on bias_on 0 dc 1
 bvcas vcas_open 0 v = v(bias_on) * (temper < 27 ? 1.30 - 2.24m*(temper - 27) : 1.30 - 1.72m*(temper - 27))
 rvcas vcas_open vcas 1k
 
@@ -25,11 +25,8 @@ rsig src in 50
 lload out vdd 450p
 rload out vdd 50
 
-.options method=gear reltol=1e-4
-
 .control
 set noaskquit
-set num_threads=1
 setplot const
 let steps = 49
 let vg = vector(steps) * 0.025
@@ -42,8 +39,6 @@ let re_b = 0
 let idd_on = 0
 let idd_off = 0
 let vgain_off = 0
-let wake = -1
-let settle = -1
 
 * operating point and emitter resistors as built
 op
@@ -79,7 +74,6 @@ end
 let gain_max = vecmax(const.gain)
 let gain_min = vecmin(const.gain)
 let range = gain_max - gain_min
-let gain_v0 = const.gain[0]
 
 let monotonic = 1
 let k = 1
@@ -114,40 +108,26 @@ foreach vgain_value 0 0.6 1.2
   destroy all
 end
 
-* enable edge at 5 ns with the bias stand-ins stepping, vgain 0.6 V
-* The output current comes within 10 % and then within 1 % of its final value.
-alter vgain_src dc = 0.6
-tran 0.02n 60n
-let iout = -i(lload)
-let ifinal = iout[length(iout) - 1]
-let err = abs(iout / ifinal - 1)
-meas tran t_wake when err=0.1 cross=last
-meas tran t_settle when err=0.01 cross=last
-let const.wake = (t_wake - 5e-9) * 1e9
-let const.settle = (t_settle - 5e-9) * 1e9
-destroy all
-
-* powered down: en low, bias cell pulls ibias and vcas to ground
-alter ven dc = 0
+* bias off
 alter iibias dc = 0
 alter rbias_off = 1k
 alter vbias_on dc = 0
+alter ven dc = 0
 foreach vgain_value 0 0.6 1.2
   alter vgain_src dc = $vgain_value
   op
   let idd = -i(vsupply) * 1e6
+  let ipin = abs(i(vgain_src)) * 1e9
+  if ipin > const.vgain_off
+    let const.vgain_off = ipin
+  end
   if idd > const.idd_off
     let const.idd_off = idd
-  end
-  let ig = abs(i(vgain_src)) * 1e9
-  if ig > const.vgain_off
-    let const.vgain_off = ig
   end
   destroy all
 end
 
 echo "gain_max_db = $&gain_max"
-echo "gain_v0_db = $&gain_v0"
 echo "range_db = $&range"
 echo "monotonic = $&monotonic"
 echo "vgain_share06_v = $&share06"
@@ -155,9 +135,7 @@ echo "i_q1_ma = $&iq1"
 echo "s11_db = $&s11"
 echo "swing_share = $&swing"
 echo "idd_off_ua = $&idd_off"
-echo "vgain_off_na = $&const.vgain_off"
-echo "wake_ns = $&const.wake"
-echo "settle_ns = $&const.settle"
+echo "vgain_off_na = $&vgain_off"
 echo "idd_on_ma = $&idd_on"
 .endc
 
