@@ -158,3 +158,88 @@ Null outside the phase range
    quarter-wave section between the RTPS and the buffer first moved it into the range. Once the
    RTPS swept 240 degrees the section was removed and the injection secondary reversed, which
    leaves 59 degrees of margin at fast_cold and 106 degrees at slow_hot.
+
+Repairs after the first cut
+---------------------------
+
+Failures met while repairing the first cut. Figures are from the schematic; each names the
+bench and corner that gave it.
+
+RTPS loads on the RF card
+   On the kit's RF MOS card (rfmode=1) the first-cut loads, L = 0.7 um fingers, give 39 degrees
+   at 10 dB because the NQS channel and the gate resistance leave a Q below 3. Single-finger
+   instances at L = 0.15 um keep a Q of 9 to 18 (one finger, 28 GHz, gate driven, typical)
+   but only a capacitance ratio near 2. Three load designs were built and run on the rtps
+   bench at all five corners:
+
+   ==========================================  ==============  ============  =========
+   Loads                                       Range           Worst loss    Instances
+   ==========================================  ==============  ============  =========
+   first cut, RF card                          39 deg          10 dB         6
+   W 1u fingers, sources and drains driven     74 to 91 deg    5.5 to 5.9 dB 224
+   W 4u fingers, shared gate, 51 deg section   64 to 82 deg    5.5 to 5.9 dB 48
+   ==========================================  ==============  ============  =========
+
+   The RTPS rows need 120 degrees and the null needs its phase inside the range at every
+   corner: with the last design the needed phase sits 4.5 to 35 degrees inside the ends. A
+   bound from a lossless network and an ideal coupler is about 130 degrees at 4 dB and 155 at
+   5 dB; two cascaded stages give 148 to 182 degrees at 11 to 11.7 dB. The Q = 15 coils cost
+   about 2.3 dB of the loss. The simulation cost matters as much: one operating point and AC
+   point of the macro took 0.2 s with the default card, 3.4 s with 224 NQS instances and
+   0.45 to 0.68 s with 48, and every transient scales the same way, which the CI budget
+   cannot carry at five corners. The loads stay on the default card, listed as open.
+
+   Driving the gates from the tap ladder cannot spread the phase over 0.8 V, because the taps
+   never rise above vtune and nothing moves below the finger threshold. Holding the gates at a
+   threshold-tracking bias from en (a diode-connected lv NMOS behind 5 to 10 kohm) and driving
+   sources and drains from the ladder starts the phase near vtune = 0 and gave a span of 0.81
+   to 0.88 V.
+
+Control pins in power-down
+   The first switch at the foot of each tap ladder (hv NMOS 10u/0.45u) still let vtune draw
+   336 nA at the fast corner with vtune at 1.2 V. The current is gate leakage of the
+   varactors, whose gates float up to vtune once the ladder is open, so a smaller switch
+   (2u/1u, R3 shortened by its on-resistance) does not change it. It is counted in idd_off;
+   at the null it is 2 nA.
+
+Reworked bias cell
+   A rework that takes every thin-oxide device to gnd in power-down (header open, vddsw
+   pulled down, gate lines and outputs clamped to gnd, core bases held, break-before-make
+   enable switching, a separate shift leg for the core mirror) holds every lv pair within
+   1.25 V at every corner. It settles vcas within 100 uV in 62.5 ns at slow and 64.1 ns at
+   slow_hot against the 50 ns row, because everything now starts from gnd and the core
+   settles with a 5 to 6 ns time constant. The first-cut cell stays in the macro until the
+   rework meets that row.
+
+Reworked VGA control interface
+   Thick-oxide mirrors and vcas-gated cascodes keep every thin-oxide device of the interface
+   within 1.01 V, and a hold network keeps Q2 and Q3 inside vce_max in power-down. With the
+   first cut's 9.5 ohm emitter resistors, though, the slow corner finds a second operating
+   point at vgain = 0.75 V with both cascode bases pulled to gnd and Q1 starved, so the gain
+   law is not monotonic. At 30 ohm the law is monotonic but the VGA loses 3.4 dB. The macro
+   keeps the first-cut interface with a thick-oxide switch on the vgain divider.
+
+Gain spread against noise
+   The path gain margin at the null phase spreads from 0.2 dB at slow_hot to 9.7 dB at
+   fast_cold (nullsearch). Emitter degeneration narrowed the VGA's spread from 4.3 to 3.5 dB at
+   30 ohm, and 8 ohm in the buffer narrowed its transconductance spread from 3.9 to 2.8 dB,
+   but the two cost about 7 dB of gain. With the injection coupling raised to k = 0.5 to win
+   it back, the margin was 1.3 to 8.4 dB and the added noise 420 to 639 K (noise, all
+   corners), because the RTPS and buffer noise grows with k while the VGA output signal
+   shrinks. Most of the remaining spread is the HBT's fT and base resistance over process and
+   temperature, which degeneration does not touch. The first cut's gains and k = 0.2 were
+   kept, which leaves the 3 dB margin aim unmet.
+
+Supply bench columns
+   wrdata read "-i(vsupply) -i(vgain)" as one difference, so the file held four columns less
+   than expected and the bench stopped. The bench now writes the plain currents and negates
+   them in Python.
+
+Wake-up and inner-stability run time
+   At reltol = 1e-4 the wake-up transient took 0.76 ps steps on average with a 4.5 ps cap
+   (7893 accepted and 3509 rejected points in 6 ns), 30 CPU-minutes a corner. At 1e-3 the
+   step follows the cap, and with 8 points a period and 120 ns after each rising edge
+   (40 ns off between them) a corner takes about 7 CPU-minutes. The inner-stability runs
+   start enabled and are kicked at once, with a 2 ps trapezoidal cap that still shows a
+   growing 100 GHz tank (unit tests); the enable edge gets its own run at the null with a
+   10 ps cap for the slow bias loops.

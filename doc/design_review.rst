@@ -140,3 +140,99 @@ from simulating the first cut, where the design moved away from the plan.
        mV and the phase moves over 0.49 to 0.70 V. The search ends with the zero of a plane
        fitted to its last grid.
      - rows ``rtps_slope``, ``cancel_corners``; unit test ``test_fitted_plane_zero_of_a_linear_residual``
+
+Review of the first cut
+-----------------------
+
+The first cut was then read as a whole, netlists, benches and run logs, by a reviewer who had
+only the specification, the plan and the build. The RTPS bench was run on three variants of the
+loads to size row 18; the other rows are arithmetic checked against the netlists. Rows 18 to 26
+are its findings, with what has been done about each so far. Where a row says open, the item
+is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The varactors use the kit's default lv NMOS card, which has no gate or channel loss. On
+       the RF card (rfmode=1) the loads give 39 degrees of range at 10 dB of loss, or an
+       absorption notch with one device a finger, which is how an extracted RF device is
+       simulated.
+     - serious
+     - Open. Three load designs on the RF card were built and measured (design notes, RTPS on
+       the RF card): the best single stage sweeps 64 to 91 degrees within 6 dB at the five
+       corners, short of the 120 degree row, and its 48 to 224 NQS instances make every
+       transient of the macro 2.5 to 20 times slower. The loads stay on the default card until
+       a phase element on the RF card covers the null's phase at every corner within the loss
+       and CI budgets.
+     - ``rtps`` bench prints the load Q (``load_q_*``); pending ``rtps_rf_card``
+   * - 19
+     - Thin-oxide devices hold the whole supply in power-down: the bias cell's mirror PMOS
+       between gate lines pulled to vdd and outputs pulled to gnd, the VGA control interface
+       (M3, M17, M15), the start-up kick (2.6 V on MSU at an en edge).
+     - serious
+     - A new command bench runs a power cycle and a tone at -12 dBm at the null and prints the
+       worst lv MOS terminal pair and the npn13G2 instances that pass a card limit. The bias
+       cell and the VGA interface were reworked to take every thin-oxide device to gnd; both
+       reworks pass the 1.32 V rule but each broke a row that the first cut meets (vcas
+       settling at slow, VGA monotonic at slow), so neither is in the macro yet.
+     - ``soa`` bench, rows ``soa_lv`` and ``soa_npn`` (pending)
+   * - 20
+     - The control pins were not counted in power-down: the two tap ladders and the vgain
+       divider draw 29 uA at the fast null and 72 uA at 1.2 V.
+     - serious
+     - Thick-oxide switches open both ladders and the vgain divider with en low. The supply
+       bench counts i(vgain), i(vphase) and i(en) with i(vdd), at controls of 0 V, the null and
+       1.2 V, and prints each part.
+     - ``idd_off``; ``vga_vgain_off``; rtps bench ``vtune_off_na``; unit test
+       ``test_control_pins_count_in_power_down_whichever_way_they_flow``
+   * - 21
+     - At slow_hot the path gain is only about 0.3 dB above what the null needs, so a dB of
+       extra loss loses the 20 dB row; the stage gains rest on gm, which spreads by about
+       5 dB between fast and slow_hot.
+     - serious
+     - The null search prints the path gain margin at every corner. Degeneration in the VGA
+       (up to 30 ohm) and in the buffer (8 ohm) narrowed the spread by about 1 dB each but cost
+       3.4 dB of gain ahead of the noisy stages, which pushed the added noise past 500 K once the
+       injection coupling made up the gain (design notes). The margin aim of 3 dB is open.
+     - ``nullsearch`` figure ``gain_margin_db``; ``cancel_corners``
+   * - 22
+     - In power-down the PTAT core's Q2a to Q2h hold the whole supply with a floating base, 30 %
+       short of a self-starting loop at 85 C.
+     - moderate
+     - The reworked bias cell holds vbe and emit at gnd with en low; it is not in the macro yet
+       (row 19).
+     - ``soa`` bench (``soa_npn``)
+   * - 23
+     - The PTAT mirror runs in triode at the slow corner, so the PTAT share falls by 9 %.
+     - moderate
+     - The reworked bias cell gives the core a separate shift leg; its mirror ratio is 0.997 to
+       1.028 over the corners. Not in the macro yet (row 19).
+     - ``bias`` bench ``mirror_ratio``
+   * - 24
+     - No supply decoupling in the macro and an ideal vdd in every bench; 50 pH of shared rail
+       closes a loop through the path.
+     - moderate
+     - 25 pF of MIM at the two RF supply taps and behind a 7 ohm damping resistor; every bench
+       with the fixture feeds vdd through 1 nH and 0.5 ohm.
+     - ``stability_ports``, ``stability_inner``, every macro bench
+   * - 25
+     - The phase law uses 0.49 to 0.70 V of vphase, so 30 dB needs vphase within about 3 mV.
+     - moderate
+     - The null search prints the control tolerance for 30 dB in each control. A
+       threshold-tracking load bias that spreads the phase over 0.85 V or more was built for
+       the RF-card loads (row 18) and waits for them.
+     - ``nullsearch`` figures ``vgain_tolerance_mv``, ``vphase_tolerance_mv``; pending
+       ``rtps_span``
+   * - 26
+     - The leaf schematics held placed devices joined only by net labels.
+     - moderate
+     - The injection buffer, VGA and RTPS loads are drawn with wires. The bias cell keeps its
+       first-cut drawing until its rework lands.
+     - read from an xschem SVG export; pending ``bias_schematic``
