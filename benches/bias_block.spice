@@ -56,12 +56,14 @@ let vcas_v = v(vcas)
 let core_ua = @q.xbias.xq1.qnpn13g2[ic]*1e6
 let idd_on_ua = -i(vsup)*1e6
 let load_ua = i(vmc)*1e6
+let mirror_ratio = @n.xbias.xmpa.nsg13_lv_pmos[ids]/@n.xbias.xmpb.nsg13_lv_pmos[ids]
 set vcas_zero = $&vcas_v
 set ivga_ua = $&ivga_ua
 set ibuf_ua = $&ibuf_ua
 set core_ua = $&core_ua
 set idd_on_ua = $&idd_on_ua
 set load_ua = $&load_ua
+set mirror_ratio = $&mirror_ratio
 
 * load regulation: 40 uA more load, then 30 uA returned
 alter iextra dc = 40u
@@ -86,6 +88,8 @@ set iv_cold = $&iv
 set ib_cold = $&ib
 let vc = v(vcas)
 set vcas_cold = $&vc
+let ratio = @n.xbias.xmpa.nsg13_lv_pmos[ids]/@n.xbias.xmpb.nsg13_lv_pmos[ids]
+set ratio_cold = $&ratio
 set temp = 85
 op
 let iv = i(vmv)
@@ -94,6 +98,8 @@ set iv_hot = $&iv
 set ib_hot = $&ib
 let vc = v(vcas)
 set vcas_hot = $&vc
+let ratio = @n.xbias.xmpa.nsg13_lv_pmos[ids]/@n.xbias.xmpb.nsg13_lv_pmos[ids]
+set ratio_hot = $&ratio
 set temp = 27
 op
 let iv = i(vmv)
@@ -115,6 +121,9 @@ echo "ivga_spread_pct = $&spread_v"
 echo "ibuf_spread_pct = $&spread_b"
 echo "ibias_spread_pct = $&ibias_spread_pct"
 echo "core_ua = $core_ua"
+echo "mirror_ratio = $mirror_ratio"
+echo "mirror_ratio_m40c = $ratio_cold"
+echo "mirror_ratio_85c = $ratio_hot"
 echo "core_load_ua = $core_load_ua"
 echo "idd_on_ua = $idd_on_ua"
 let idd_off_na = -$ioff_amp*1e9

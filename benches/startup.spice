@@ -26,6 +26,16 @@ rvg_edge vg_src vg_edge 1k
 vvp vp_src 0 0.6
 rvp_edge vp_src vp_edge 1k
 
+* bias cell alone on a slow supply ramp (10 us), where the gate lines track vddsw
+* and only the start-up branch can wake the core
+vslow vdd_slow 0 pwl(0 0 10u {vdd})
+ren_slow vdd_slow en_slow 100
+xslow en_slow vdd_slow 0 ivga_slow ibuf_slow vcas_slow bias
+xqv_slow ivga_slow ivga_slow ev_slow 0 npn13G2 Nx=1
+xrv_slow ev_slow 0 0 rppd w=4e-6 l=1.5e-6
+xqb_slow ibuf_slow ibuf_slow eb_slow 0 npn13G2 Nx=1
+xrb_slow eb_slow 0 0 rppd w=4e-6 l=1.5e-6
+
 .options method=gear reltol=1e-4
 
 * Both supplies start from zero, so the run starts from rest (uic) and needs no operating
@@ -37,9 +47,18 @@ meas tran core_ramp find @q.xramp.xbias.xq1.qnpn13g2[ic] at=1.2u
 meas tran core_edge find @q.xedge.xbias.xq1.qnpn13g2[ic] at=500n
 let core_ramp_ua = core_ramp*1e6
 let core_en_ua = core_edge*1e6
-let core_ua = min(core_ramp_ua, core_en_ua)
-echo "core_ramp_ua = $&core_ramp_ua"
-echo "core_en_ua = $&core_en_ua"
+set core_ramp_ua = $&core_ramp_ua
+set core_en_ua = $&core_en_ua
+
+* slow ramp, checked 2 us after the supply is up
+save @q.xslow.xq1.qnpn13g2[ic]
+tran 5n 12u 0 20n uic
+meas tran core_slow find @q.xslow.xq1.qnpn13g2[ic] at=12u
+let core_slow_ua = core_slow*1e6
+let core_ua = min($core_ramp_ua, min($core_en_ua, core_slow_ua))
+echo "core_ramp_ua = $core_ramp_ua"
+echo "core_en_ua = $core_en_ua"
+echo "core_slow_ua = $&core_slow_ua"
 echo "core_ua = $&core_ua"
 .endc
 .end
