@@ -51,8 +51,10 @@ set core_ramp_ua = $&core_ramp_ua
 set core_en_ua = $&core_en_ua
 
 * slow ramp, checked 2 us after the supply is up
+* The step is held to 10 ns because the core wakes within a few ns and, with 20 ns,
+* the solver lost the ibuf load transistor at that edge (ss, 85 C).
 save @q.xslow.xq1.qnpn13g2[ic]
-tran 5n 12u 0 20n uic
+tran 5n 12u 0 10n uic
 meas tran core_slow find @q.xslow.xq1.qnpn13g2[ic] at=12u
 let core_slow_ua = core_slow*1e6
 let core_ua = min($core_ramp_ua, min($core_en_ua, core_slow_ua))

@@ -103,9 +103,9 @@ T {10 ns pulse} 1600 442 0 0 0.14 0.14 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1840 400 0 0 {name=MSN l=8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.087p ad=0.087p ps=1.18u pd=1.18u"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 400 0 0 {name=MSD l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.87p ad=0.87p ps=6.58u pd=6.58u"}
 T {ends the kick} 2000 442 0 0 0.14 0.14 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 400 0 0 {name=MSU l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.087p ad=0.087p ps=1.18u pd=1.18u"}
-T {pulls the
-PTAT line} 2200 442 0 0 0.14 0.14 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 400 0 0 {name=MSU l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
+T {pulls the PTAT
+line hard at ss} 2200 442 0 0 0.14 0.14 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2440 400 0 0 {name=MSV l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.174p ad=0.174p ps=1.78u pd=1.78u"}
 T {holds ctat down
 while vddsw ramps} 2400 442 0 0 0.14 0.14 {}
@@ -192,31 +192,31 @@ T {shift leg} 3360 42 0 0 0.14 0.14 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=CSH model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 T {lifts shift
 with vddsw} 3560 42 0 0 0.14 0.14 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 0 0 0 {name=MPA l=0.7u w=3.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.015p ad=0.5075p ps=8.16u pd=4.08u"}
-T {ratio within
-3 %} 3760 42 0 0 0.14 0.14 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=MPB l=0.7u w=3.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.015p ad=0.5075p ps=8.16u pd=4.08u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 0 0 0 {name=MPA l=0.7u w=10.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.03p ad=1.522p ps=16.32u pd=12.24u"}
+T {60 uA core
+for a fast wake} 3760 42 0 0 0.14 0.14 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=MPB l=0.7u w=10.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.03p ad=1.522p ps=16.32u pd=12.24u"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 400 0 0 {name=MNA l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=5.22p ad=3.48p ps=37.74u pd=25.16u"}
 T {wide: shift
 under 1.25 V} 3460 442 0 0 0.14 0.14 {}
 C {sg13g2_pr/npn13G2.sym} 3700 400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 T {Vbe for MNA} 3660 442 0 0 0.14 0.14 {}
-C {sg13g2_pr/rppd.sym} 3900 400 0 0 {name=RPA w=1e-6 l=35e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3900 400 0 0 {name=RPA w=3e-6 l=35e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {MPA Vds
 under 1.05 V} 3860 442 0 0 0.14 0.14 {}
-C {sg13g2_pr/npn13G2.sym} 4100 400 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 4100 400 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=3}
 T {1 unit} 4060 442 0 0 0.14 0.14 {}
-C {sg13g2_pr/npn13G2.sym} 4300 400 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 4300 400 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=3}
 T {8 separate
 units} 4260 442 0 0 0.14 0.14 {}
-C {sg13g2_pr/npn13G2.sym} 4500 400 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 4700 400 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 4900 400 0 0 {name=Q2d model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 5100 400 0 0 {name=Q2e model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 5300 400 0 0 {name=Q2f model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 5500 400 0 0 {name=Q2g model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 5700 400 0 0 {name=Q2h model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 5900 400 0 0 {name=R1 w=1e-6 l=10e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 4500 400 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 4700 400 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 4900 400 0 0 {name=Q2d model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 5100 400 0 0 {name=Q2e model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 5300 400 0 0 {name=Q2f model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 5500 400 0 0 {name=Q2g model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 5700 400 0 0 {name=Q2h model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/rppd.sym} 5900 400 0 0 {name=R1 w=3e-6 l=10e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {dVbe/R1} 5860 442 0 0 0.14 0.14 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6100 400 0 0 {name=MD1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
 T {core held
@@ -522,23 +522,24 @@ N 10180 400 10180 240 {lab=en_n}
 N 9580 240 10180 240 {lab=en_n}
 C {devices/lab_pin.sym} 9580 240 0 0 {name=l44 lab=en_n}
 T {Cascode base shunt} 10700 -420 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 10780 0 0 0 {name=MIP l=0.35u w=18.38u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.046p ad=3.046p ps=23.33u pd=23.33u"}
-T {PTAT source} 10740 42 0 0 0.14 0.14 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10780 0 0 0 {name=MIP l=0.35u w=26.26u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=4.569p ad=3.808p ps=34.99u pd=29.16u"}
+T {PTAT source, wide
+to slew the load} 10740 42 0 0 0.14 0.14 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 10880 400 0 0 {name=MBN l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=4.35p ad=2.9p ps=31.74u pd=21.16u"}
 T {fast charge} 10840 442 0 0 0.14 0.14 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 10980 0 0 0 {name=MRP l=0.7u w=0.175u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.05075p ad=0.05075p ps=0.93u pd=0.93u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10980 0 0 0 {name=MRP l=0.7u w=0.525u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.1522p ad=0.1522p ps=1.63u pd=1.63u"}
 T {10 % PTAT} 10940 42 0 0 0.14 0.14 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 11180 0 0 0 {name=MRC l=0.7u w=1.47u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.4263p ad=0.4263p ps=3.52u pd=3.52u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11180 0 0 0 {name=MRC l=0.7u w=4.41u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.279p ad=0.6394p ps=9.98u pd=4.99u"}
 T {90 % Vbe/R} 11140 42 0 0 0.14 0.14 {}
 C {sg13g2_pr/cap_cmim.sym} 11380 0 0 0 {name=CNR model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 T {lifts nbias
 with vddsw} 11340 42 0 0 0.14 0.14 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11080 400 0 0 {name=MRN l=3.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.145p ad=0.145p ps=1.58u pd=1.58u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11080 400 0 0 {name=MRN l=3.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.435p ad=0.435p ps=3.58u pd=3.58u"}
 T {long: MRP, MRC
-Vds under 1.1 V} 11040 442 0 0 0.14 0.14 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11280 400 0 0 {name=MLS l=3.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
-T {20 uA level shift} 11240 442 0 0 0.14 0.14 {}
-C {sg13g2_pr/rppd.sym} 11580 0 0 0 {name=RLS w=0.5e-6 l=52.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+Vds under 1.25 V} 11040 442 0 0 0.14 0.14 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11280 400 0 0 {name=MLS l=3.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
+T {level shift} 11240 442 0 0 0.14 0.14 {}
+C {sg13g2_pr/rppd.sym} 11580 0 0 0 {name=RLS w=1e-6 l=52.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {vcas = Vbe
 + 0.6 V} 11540 42 0 0 0.14 0.14 {}
 C {sg13g2_pr/cap_cmim.sym} 11780 0 0 0 {name=CLS model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
@@ -643,3 +644,6 @@ dead core after a supply ramp. kick_en is a fixed pulse on the en
 edge that keeps the MNB drain under 1.32 V while vddsw ramps.} 900 820 0 0 0.2 0.2 {}
 T {MPA drains into vbe through RPA, and a separate leg (MPS, MNA, Q3)
 makes the shift for MNB, so MPA keeps 0.6 V at 1.62 V and -40 C.} 1800 820 0 0 0.2 0.2 {}
+T {The core (60 uA), the nbias mirror and MIP are sized for the wake
+time. vcas comes within 100 uV of its final value about 40 ns after
+en rises at ss, where a 20 uA core took over 60 ns.} 2700 820 0 0 0.2 0.2 {}
