@@ -202,22 +202,59 @@ Control pins in power-down
    (2u/1u, R3 shortened by its on-resistance) does not change it. It is counted in idd_off;
    at the null it is 2 nA.
 
-Reworked bias cell
-   A rework that takes every thin-oxide device to gnd in power-down (header open, vddsw
-   pulled down, gate lines and outputs clamped to gnd, core bases held, break-before-make
-   enable switching, a separate shift leg for the core mirror) holds every lv pair within
-   1.25 V at every corner. It settles vcas within 100 uV in 62.5 ns at slow and 64.1 ns at
-   slow_hot against the 50 ns row, because everything now starts from gnd and the core
-   settles with a 5 to 6 ns time constant. The first-cut cell stays in the macro until the
-   rework meets that row.
+Bias cell in power-down
+   The first cut pulled the gate lines to vdd and the outputs to gnd, so 1.98 V sat across
+   thin oxide (2.18 V on MSM at fast in a power cycle). The cell now opens its header and
+   clamps vddsw, every gate line, every output and the core bases to gnd, with
+   break-before-make switching, a delayed header and a thick-oxide start-up. On the enable
+   edge vddsw rose in 1 ns while the weak branches lagged, so coupling caps and a fixed kick
+   pulse hold them within 1.25 V; on the disable edge the clamps first engaged while the
+   header still held vddsw up, so the header now opens first. The core mirror drains into vbe
+   through a resistor and a separate leg makes the shift for MNB, which brings the mirror
+   ratio to 0.996 to 1.027 at every corner (0.83 at slow before).
 
-Reworked VGA control interface
-   Thick-oxide mirrors and vcas-gated cascodes keep every thin-oxide device of the interface
-   within 1.01 V, and a hold network keeps Q2 and Q3 inside vce_max in power-down. With the
-   first cut's 9.5 ohm emitter resistors, though, the slow corner finds a second operating
-   point at vgain = 0.75 V with both cascode bases pulled to gnd and Q1 starved, so the gain
-   law is not monotonic. At 30 ohm the law is monotonic but the VGA loses 3.4 dB. The macro
-   keeps the first-cut interface with a thick-oxide switch on the vgain divider.
+Slow vcas after the rework
+   Starting from gnd, vcas settled within 100 uV in 62.5 ns at slow and 64.1 ns at slow_hot
+   against the 50 ns row, with a 5.8 ns time constant on the ptat line (a 15 uA device
+   driving about 0.4 pF). Three times the core current at the same density, a stronger
+   start-up pull-down, three times the nbias current and half the level-shift resistance at
+   twice the current give 29 to 41 ns. The cell draws 0.83 mA at typical instead of 0.65.
+
+Start-up bench from rest
+   A supply ramp from rest started the core by leakage alone once the gate lines started at
+   gnd, so the planted fault was no longer caught. The bench now also ramps the cell alone
+   over 10 us, where the slow corner catches it. Its slow-ramp run stopped with timestep too
+   small at the core's wake edge until its step was limited to 10 ns.
+
+VGA control interface in power-down
+   When the bias stops, the PMOS mirror drains of the interface fell to 0 V and M15's drain
+   rose to vdd (1.5 to 1.98 V across thin oxide). The mirrors are thick oxide now, and
+   vcas-gated thick-oxide cascodes keep the pull sinks below vcas less a threshold, because
+   an unpulled cascode base sits at vcas (1.45 V at -40 C). The cascodes removed a
+   channel-length gain the sinks relied on, so the sinks are 4.75u. A hold network keeps casc
+   at 1.15 to 1.54 V in power-down, so Q2 and Q3 no longer hold the whole supply.
+
+Powered-down points in the VGA sweep
+   With the rework the slow corner read -57 dB at one vgain point. ngspice had failed the
+   operating point and fallen back to a transient one, which starts from the sources' values
+   at time zero, and the bench's enable and bias stand-ins stepped up from 0 at 5 ns. The
+   stand-ins now stay on until the wake transient, and the bench prints the lowest Q1 current
+   of the sweep. From the powered-down state and from zero, the circuit reaches the same
+   operating point at every vgain of the slow corner.
+
+Q2 and Q3 at the disable edge
+   At the en falling edge the cascode bases follow vcas down through their RC while C1 keeps
+   Q1 on, so casc is dragged down and Q2 reaches Vce = 1.68 V at typical and 1.85 V at fast,
+   over the card's 1.6 V. An inverter-driven discharge of the Q1 base feed gave 1.64 V. This
+   is open; the next step is to sequence the disable edge.
+
+Tap settling after the ladder switch
+   With the ladders opened in power-down the taps must fall from vtune to their ratios after
+   each enable edge, and with the first-cut 44 kohm ladders the macro's wake-up reached 74.5
+   to 120 ns. A 15 kohm ladder wired straight to the gates loaded them at 28 GHz (load Q 41 to
+   22, loss variation 2.25 dB), and a 3 Mohm rhigh ladder holding the taps in power-down lost
+   Q through its substrate capacitance. Ladders of 11 kohm behind 2 kohm feeds to the gates
+   keep the load Q above 41 and bring the wake-up to 41 to 53 ns.
 
 Gain spread against noise
    The path gain margin at the null phase spreads from 0.2 dB at slow_hot to 9.7 dB at

@@ -178,10 +178,11 @@ is listed in ``signoff/pending``.
        (M3, M17, M15), the start-up kick (2.6 V on MSU at an en edge).
      - serious
      - A new command bench runs a power cycle and a tone at -12 dBm at the null and prints the
-       worst lv MOS terminal pair and the npn13G2 instances that pass a card limit. The bias
-       cell and the VGA interface were reworked to take every thin-oxide device to gnd; both
-       reworks pass the 1.32 V rule but each broke a row that the first cut meets (vcas
-       settling at slow, VGA monotonic at slow), so neither is in the macro yet.
+       worst lv MOS terminal pair and the npn13G2 instances that pass a card limit. Power-down
+       now takes every thin-oxide device of the bias cell to gnd, the VGA interface mirrors are
+       thick oxide behind vcas-gated cascodes, and a hold network keeps the VGA cascodes inside
+       vce_max while off. The cascodes at the disable edge and the buffer cascode in power-down
+       still pass the card's vce_max (design notes).
      - ``soa`` bench, rows ``soa_lv`` and ``soa_npn`` (pending)
    * - 20
      - The control pins were not counted in power-down: the two tap ladders and the vgain
@@ -206,14 +207,13 @@ is listed in ``signoff/pending``.
      - In power-down the PTAT core's Q2a to Q2h hold the whole supply with a floating base, 30 %
        short of a self-starting loop at 85 C.
      - moderate
-     - The reworked bias cell holds vbe and emit at gnd with en low; it is not in the macro yet
-       (row 19).
+     - The bias cell holds vbe and emit at gnd with en low.
      - ``soa`` bench (``soa_npn``)
    * - 23
      - The PTAT mirror runs in triode at the slow corner, so the PTAT share falls by 9 %.
      - moderate
-     - The reworked bias cell gives the core a separate shift leg; its mirror ratio is 0.997 to
-       1.028 over the corners. Not in the macro yet (row 19).
+     - The core mirror drains into vbe through a resistor and a separate leg makes the shift;
+       the mirror ratio is 0.996 to 1.027 over the corners.
      - ``bias`` bench ``mirror_ratio``
    * - 24
      - No supply decoupling in the macro and an ideal vdd in every bench; 50 pH of shared rail
@@ -233,6 +233,6 @@ is listed in ``signoff/pending``.
    * - 26
      - The leaf schematics held placed devices joined only by net labels.
      - moderate
-     - The injection buffer, VGA and RTPS loads are drawn with wires. The bias cell keeps its
-       first-cut drawing until its rework lands.
-     - read from an xschem SVG export; pending ``bias_schematic``
+     - All four leaf cells are drawn with wires, signal left to right, supplies at the top and
+       gnd at the bottom.
+     - read from an xschem SVG export of each cell

@@ -37,7 +37,7 @@ def test_search_finds_a_known_null_within_a_millivolt(analytic):
     assert abs(gain - NULL[0]) < 1e-3 and abs(phase - NULL[1]) < 1e-3
     assert abs(fitted[0] - NULL[0]) < 1e-4 and abs(fitted[1] - NULL[1]) < 1e-4
     assert count + 3 <= 300
-    assert analytic[0] == 81
+    assert analytic[0] == 49
 
 
 def test_fitted_plane_zero_of_a_linear_residual():

@@ -8,7 +8,7 @@ import numpy as np
 from . import spice
 
 BOX = (0.0, 1.2)
-COARSE = 9
+COARSE = 7
 LOCAL = 3
 STEP_END = 1e-3
 CORE_MIN_UA = 5.0
