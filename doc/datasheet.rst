@@ -31,21 +31,47 @@ vdd, gnd      1.62 to 1.98 V
 Operation
 ---------
 
-With en high the PTAT core runs at about 20 uA and feeds flat replica currents of 175 uA
-(VGA) and 200 uA (buffer) and the cascode base vcas (1.40 V at typical). The VGA carries
-3.5 mA and the buffer 4.0 mA. The VGA input load is 200 ohm, so most of the path gain sits
+With en high the PTAT core runs at about 60 uA and feeds flat replica currents of 175 uA
+(VGA) and 198 uA (buffer) and the cascode base vcas. The VGA carries 3.5 mA and the buffer
+4.0 mA, 8.5 mA in all at typical. The VGA input load is 200 ohm, so most of the path gain sits
 ahead of the phase shifter and the buffer, whose noise then counts less.
 
 The phase shifter is a lumped coupled-line quadrature coupler with two reflective loads. Each
 load is a short series coil, a MIM and a shunt coil that resonates the varactor bank, which
 lets each load sweep more than 200 degrees. Three varactor groups per load sit on taps of an
 rppd ladder, so they turn on one after another and the phase moves over half a volt or more of
-vphase.
+vphase. Each gate is fed from its tap through 2 kohm, which keeps the ladder off the RF node.
 
-The null search runs a 9 by 9 grid over the control box, then 5 by 5 grids that halve their
+With en low the bias cell opens its header and takes every bias line and its thin-oxide
+devices to gnd, a hold network keeps the VGA cascode node up so that its cascodes do not hold
+the whole supply, and thick-oxide switches open the vgain divider and both tap ladders, so the
+control pins draw only leakage. Supply decoupling (25 pF of MIM, part of it behind 7 ohm to
+damp the bond wire) sits at the two RF supply taps.
+
+Pin currents
+------------
+
+==============================  ==================  =========================================
+Pin                             Enabled (typical)   Powered down (fast, 1.98 V, 85 C)
+==============================  ==================  =========================================
+vdd                             8.49 mA             0.16 uA
+vgain                           up to 28 uA         under 0.1 nA
+vphase                          up to 0.21 mA       2 nA at the null, 0.34 uA at 1.2 V
+en                              leakage             leakage
+==============================  ==================  =========================================
+
+The vphase current is the two tap ladders (11 kohm each) with the gate leakage of the
+varactors in power-down. The powered-down figure of the specification counts every pin that
+stays driven: 0.46 uA at the fast corner with the controls at 1.2 V (supply bench).
+
+The null search runs a 7 by 7 grid over the control box, then 3 by 3 grids that halve their
 step until it is under 1 mV, and ends with the zero of a plane fitted to the last grid. The
-disabled point and both candidates run together at the end, and the deeper candidate is the
-null. A search costs 276 AC points.
+disabled point, both candidates and vgain = 0 V at the null's vphase run together at the end:
+the deeper candidate is the null, and the last point gives the path gain margin. A search
+costs about 115 AC points. From the plane fitted to the last grid the search also prints how
+far each control alone may stray from the null before the cancellation falls to 30 dB (4.4 to
+6.0 mV in vphase, 3.0 to 146 mV in vgain over the corners), which sets the resolution a
+control DAC needs.
 
 Null map
 --------
@@ -60,7 +86,7 @@ Wake-up
 .. image:: img/wakeup.png
 
 Gain from tx_in to lna_in per 28 GHz period over the wake-up run, relative to the gain of a
-run that starts enabled. en rises at 10 ns, falls at 160 ns and rises again at 260 ns.
+run that starts enabled. en rises at 2 ns, falls at 122 ns and rises again at 162 ns.
 
 Results
 -------

@@ -280,3 +280,11 @@ Wake-up and inner-stability run time
    start enabled and are kicked at once, with a 2 ps trapezoidal cap that still shows a
    growing 100 GHz tank (unit tests); the enable edge gets its own run at the null with a
    10 ps cap for the slow bias loops.
+
+Crossed corners
+   The block benches also run at four crossings in ``signoff/crossings.toml``: slow and cold at
+   1.98 V, fast and hot at 1.62 V, slow transistors with best-case passives, and fast
+   transistors with worst-case passives. Every block row holds there except the vcas overshoot
+   after en rises, 6.18 % at fast transistors with worst-case passives (0.15 % or less
+   elsewhere), which is listed as open. The RTPS range falls to 173 degrees at slow and cold
+   with 1.98 V, and the buffer match is -10.3 dB at fast with worst-case passives.

@@ -20,29 +20,36 @@ single enable. A Python search sets the two control voltages for the deepest nul
 ## Results
 
 Every figure below is from the schematic (transistor cells with estimated wire loads, lumped
-coil and transformer models), taken from `signoff run signoff/timeslotcanceller.toml` as run
-by `make check` in CI. Nothing is from an extracted layout or from the model yet. "Worst" is
-the worst corner or mismatch sample of the run.
+coil and transformer models, vdd fed through a 1 nH, 0.5 ohm rail), taken from
+`signoff run signoff/timeslotcanceller.toml` in the `.ci/run` of a clean clone described
+under Use. Nothing is from an extracted layout or from the model yet. "Worst" is the worst
+corner or mismatch sample of the run, and the margin is to the specification's limit.
 
-| Figure | Specification | Worst | Where | Range over corners |
-|---|---|---|---|---|
-| Cancellation at 28 GHz after the null search, typical | at least 30 dB | 95.1 dB | typical | |
-| Cancellation, every corner | at least 20 dB | 92.4 dB | slow | 92.4 to 103.1 dB |
-| Cancellation, 10 mismatch samples | at least 20 dB | 93.5 dB | sample 10 | 93.5 to 100.8 dB |
-| Input P1dB at the null | at least -12 dBm | -11.3 dBm | slow | |
-| Added noise at lna_in, referred to the antenna | at most 290 K | 279 K | fast | 194 to 279 K |
-| Wake-up to within 10 % of the enabled gain | at most 100 ns | 31.5 ns | slow | 21.1 to 31.5 ns |
-| Supply current, enabled | at most 10 mA | 8.34 mA | typical | |
-| Supply current, powered down (vgain 0 V, null, 1.2 V) | at most 2 uA | 0.16 uA | fast | |
-| PTAT core current after start-up | at least 5 uA | 13.5 uA | slow | 13.5 to 28.2 uA |
-| Port mu, 1 to 100 GHz, null and box corners | at least 1 | 1.003 | slow | |
-| RMS on inner nets 60 to 100 ns after enable | at most 100 uV | 4.4 uV | slow | 1.9 to 4.4 uV |
-| Model agreement, band cancellation | at most 10 %, at least 15 dB | not built | | |
+| Figure | Specification | Worst | Margin | Where | Range over corners |
+|---|---|---|---|---|---|
+| Cancellation at 28 GHz after the null search, typical | at least 30 dB | 103.8 dB | 73.8 dB | typical | |
+| Cancellation, every corner | at least 20 dB | 67.3 dB | 47.3 dB | slow_hot | 67.3 to 107.4 dB |
+| Cancellation, 10 mismatch samples | at least 20 dB | 100.1 dB | 80.1 dB | sample 3 | 100.1 to 113.6 dB |
+| Input P1dB at the null | at least -12 dBm | -8.8 dBm | 3.2 dB | slow | |
+| Added noise at lna_in, referred to the antenna | at most 290 K | 271 K | 19 K | fast | 193 to 271 K |
+| Wake-up to within 10 % of the enabled gain | at most 100 ns | 52.7 ns | 47 ns | slow | 30.1 to 52.7 ns |
+| Supply current, enabled | at most 10 mA | 8.49 mA | 1.51 mA | typical | |
+| Powered down, vdd and control pins at 0 V, null, 1.2 V | at most 2 uA | 0.46 uA | 1.54 uA | fast | |
+| PTAT core current after start-up | at least 5 uA | 43.9 uA | 38.9 uA | slow | 43.9 to 85.0 uA |
+| Port mu, 1 to 100 GHz, null and box corners | at least 1 | 1.003 | 0.003 | slow | |
+| RMS on inner nets after a kick and an enable edge | at most 100 uV | 5.5 uV | 94.5 uV | slow_hot | 1.6 to 5.5 uV |
+| Largest lv MOS terminal pair over a power cycle | at most 1.32 V | 1.66 V | -0.34 V | fast | 1.49 to 1.66 V (open) |
+| npn13G2 instances past a card limit | none | 3 | | typical | 1 to 3 (open) |
+| Model agreement, band cancellation | at most 10 %, at least 15 dB | not built | | | |
 
-The port mu sits just above 1 at 100 GHz, where lna_in sees the nearly lossless tank MIM.
-Block rows of the project's own (RTPS range 201 to 220 degrees, loss at most 5.2 dB, VGA range
-at least 25 dB, bias currents flat within 0.8 %) are in `build/signoff/timeslotcanceller/spec/table.md`
-after a run, and the open items are in `signoff/pending`.
+The path gain at vgain = 0 V stands 0.13 dB above the leakage at slow_hot and 4.7 to 9.6 dB
+elsewhere, so slow_hot nulls near the end of the vgain range, and the 30 dB control tolerance
+is 4.4 to 6.0 mV in vphase. The port mu sits just above 1 at 100 GHz, where lna_in sees the
+nearly lossless tank MIM. The RTPS loads are still on the kit's default MOS card, whose
+varactor Q is optimistic (design notes). Block rows of the project's own (RTPS range 186 to
+217 degrees, loss at most 5.2 dB, VGA range at least 24.9 dB, vcas settled within 41 ns,
+bias currents flat within 1.6 %) are in `build/signoff/timeslotcanceller/spec/table.md` after a
+run, the crossed corners in `signoff/crossings.toml`, and the open items in `signoff/pending`.
 
 ## Use
 
@@ -51,10 +58,11 @@ Two commands set up and check the design (after the tools below are installed):
     make null      # the main job: null search at the typical corner
     make check     # the tests, then signoff on each configuration in signoff/
 
-`make check` is the test command that CI runs; on 8 cores `.ci/run` took 25 minutes on a clean
-clone, 24.5 of them in signoff. `make corners` runs the search, wake-up and noise
-at all five corners without the full sign-off, and `make sweeps` runs the longer records
-(30 mismatch samples, compression and stability at every corner).
+`make check` is the test command that CI runs; CI_TIME_LINE
+`make corners` runs the search, wake-up and noise at all five corners without the full
+sign-off, `make sweeps` runs compression, stability and the safe-operating-area bench at every
+corner, and `make mismatch` runs the null search on 100 mismatch samples at typical and 30 at
+slow_hot (results in `doc/design_notes.rst`).
 
 The project needs ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy,
 scipy, scikit-rf and pytest, and `signoff`, the project's sign-off command. Only a run whose last
@@ -80,6 +88,6 @@ in `signoff/pending`, which CI prints. The datasheet plots are redrawn from a ru
 | `spice/` | levels above the cells: rtps, timeslotcanceller, lumped coils and transformers |
 | `benches/` | ngspice decks, the fixture of the macro in its duplexer, the locked duplexer model |
 | `timeslotcanceller/` | null search and measurement code, one module per measurement |
-| `signoff/` | sign-off configuration, locked limits, pending list |
+| `signoff/` | sign-off configurations (the macro, the crossed corners), locked limits, pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review and design notes |
