@@ -288,3 +288,18 @@ Crossed corners
    after en rises, 6.18 % at fast transistors with worst-case passives (0.15 % or less
    elsewhere), which is listed as open. The RTPS range falls to 173 degrees at slow and cold
    with 1.98 V, and the buffer match is -10.3 dB at fast with worst-case passives.
+
+Mismatch
+   ``make mismatch`` (``signoff sim signoff/timeslotcanceller.toml nullsearch --corner typical
+   --samples 100`` and ``--corner slow_hot --samples 30``) gave, on the schematic:
+
+   ========  =======  =====================  ===========  =======================
+   Corner    Samples  Cancellation           Worst        Path gain margin
+   ========  =======  =====================  ===========  =======================
+   typical   100      95.1 to 117.4 dB       sample 38    3.4 to 6.0 dB
+   slow_hot  30       20.7 to 137.3 dB       sample 21    -0.8 to 1.5 dB
+   ========  =======  =====================  ===========  =======================
+
+   Every sample meets 20 dB, but at slow_hot sample 21 holds it by 0.7 dB: its path at
+   vgain = 0 V is 0.8 dB short of the leakage, so the search stops at the end of the vgain
+   range instead of at a null. This is the margin that the 3 dB aim asks for.
