@@ -281,6 +281,13 @@ Wake-up and inner-stability run time
    growing 100 GHz tank (unit tests); the enable edge gets its own run at the null with a
    10 ps cap for the slow bias loops.
 
+Compression at a loose tolerance
+   The same reltol of 1e-3 in the compression staircase read the small-signal gain 2 dB low
+   and put the 1 dB point at -8.8 dBm at slow, against -11.4 dBm at 1e-4 on the same deck. Gear
+   integration damps the 28 GHz tone at the looser tolerance. Compression stays at 1e-4 and
+   loses its two highest levels instead. The wake-up run keeps 1e-3, because it compares the
+   gain with a reference run at the same settings, so the damping cancels in the ratio.
+
 Crossed corners
    The block benches also run at four crossings in ``signoff/crossings.toml``: slow and cold at
    1.98 V, fast and hot at 1.62 V, slow transistors with best-case passives, and fast

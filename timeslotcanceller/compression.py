@@ -29,7 +29,7 @@ def p1db(power_dbm, gain_db, drop_db=1.0):
     return float(power[index - 1] + fraction * (power[index] - power[index - 1]))
 
 
-POWERS_DBM = [-32, -18, -14, -12, -10, -8, -6, -4]
+POWERS_DBM = [-32, -18, -14, -12, -10, -8, -6]
 LEVEL = 15e-9
 WINDOW = 3e-9
 RAMP = 0.2e-9
@@ -55,7 +55,8 @@ def _deck_body(vdd, gain, phase, data, powers):
         spice.setup(gain, phase),
         f"ven en_src 0 dc {vdd}",
         f"btone tone_src 0 v = pwl(time, {staircase(powers)}) * sin(2*pi*28e9*time)",
-        ".options method=gear reltol=1e-3",
+        # reltol 1e-3 read the gain 2 dB low and the 1 dB point 2.6 dB high at slow
+        ".options method=gear reltol=1e-4",
         ".control",
         "save v(lna_in)",
         f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",
