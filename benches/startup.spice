@@ -42,7 +42,7 @@ xrb_slow eb_slow 0 0 rppd w=4e-6 l=1.5e-6
 * point, which a dead core at -40 C can make unsolvable.
 .control
 save @q.xramp.xbias.xq1.qnpn13g2[ic] @q.xedge.xbias.xq1.qnpn13g2[ic]
-tran 0.1n 1.2u 0 0.5n uic
+tran 0.1n 1.25u 0 0.5n uic
 meas tran core_ramp find @q.xramp.xbias.xq1.qnpn13g2[ic] at=1.2u
 meas tran core_edge find @q.xedge.xbias.xq1.qnpn13g2[ic] at=500n
 let core_ramp_ua = core_ramp*1e6
@@ -50,11 +50,12 @@ let core_en_ua = core_edge*1e6
 set core_ramp_ua = $&core_ramp_ua
 set core_en_ua = $&core_en_ua
 
-* slow ramp, checked 2 us after the supply is up
+* slow ramp, checked 2 us after the supply is up; the run goes past 12 us so that the
+* measure point is never the last time point, which rounding can put just short of it
 * The step is held to 10 ns because the core wakes within a few ns and, with 20 ns,
 * the solver lost the ibuf load transistor at that edge (ss, 85 C).
 save @q.xslow.xq1.qnpn13g2[ic]
-tran 5n 12u 0 10n uic
+tran 5n 12.2u 0 10n uic
 meas tran core_slow find @q.xslow.xq1.qnpn13g2[ic] at=12u
 let core_slow_ua = core_slow*1e6
 let core_ua = min($core_ramp_ua, min($core_en_ua, core_slow_ua))

@@ -52,7 +52,7 @@ xre_buf emit_buf gnd gnd rppd w=40e-6 l=21.4e-6
 .control
 * Q1 collector current is the current of one core branch
 save @q.xramp.xq1.qnpn13g2[ic] @q.xedge.xq1.qnpn13g2[ic] i(vmv_edge) v(vcas_edge) v(vcas_ret) v(vcas_ramp)
-tran 0.1n 1.2u 0 0.5n
+tran 0.1n 1.25u 0 0.5n
 meas tran core_ramp find @q.xramp.xq1.qnpn13g2[ic] at=1.2u
 meas tran core_en find @q.xedge.xq1.qnpn13g2[ic] at=220n
 meas tran vcas_ramp_v find v(vcas_ramp) at=1.2u
