@@ -27,12 +27,12 @@ corner or mismatch sample of the run, and the margin is to the specification's l
 
 | Figure | Specification | Worst | Margin | Where | Range over corners |
 |---|---|---|---|---|---|
-| Cancellation at 28 GHz after the null search, typical | at least 30 dB | 103.8 dB | 73.8 dB | typical | |
-| Cancellation, every corner | at least 20 dB | 67.3 dB | 47.3 dB | slow_hot | 67.3 to 107.4 dB |
-| Cancellation, 10 mismatch samples | at least 20 dB | 100.1 dB | 80.1 dB | sample 3 | 100.1 to 113.6 dB |
-| Input P1dB at the null | at least -12 dBm | -8.8 dBm | 3.2 dB | slow | |
+| Cancellation at 28 GHz after the null search, typical | at least 30 dB | 99.8 dB | 69.8 dB | typical | |
+| Cancellation, every corner | at least 20 dB | 67.2 dB | 47.2 dB | slow_hot | 67.2 to 102.1 dB |
+| Cancellation, 10 mismatch samples | at least 20 dB | 95.9 dB | 75.9 dB | sample 2 | 95.9 to 106.0 dB |
+| Input P1dB at the null | at least -12 dBm | -11.4 dBm | 0.6 dB | slow | |
 | Added noise at lna_in, referred to the antenna | at most 290 K | 271 K | 19 K | fast | 193 to 271 K |
-| Wake-up to within 10 % of the enabled gain | at most 100 ns | 52.7 ns | 47 ns | slow | 30.1 to 52.7 ns |
+| Wake-up to within 10 % of the enabled gain | at most 100 ns | 52.8 ns | 47.2 ns | slow | 30.1 to 52.8 ns |
 | Supply current, enabled | at most 10 mA | 8.49 mA | 1.51 mA | typical | |
 | Powered down, vdd and control pins at 0 V, null, 1.2 V | at most 2 uA | 0.46 uA | 1.54 uA | fast | |
 | PTAT core current after start-up | at least 5 uA | 43.9 uA | 38.9 uA | slow | 43.9 to 85.0 uA |
@@ -58,7 +58,9 @@ Two commands set up and check the design (after the tools below are installed):
     make null      # the main job: null search at the typical corner
     make check     # the tests, then signoff on each configuration in signoff/
 
-`make check` is the test command that CI runs; CI_TIME_LINE
+`make check` is the test command that CI runs. On 8 cores `.ci/run` took 22 minutes on a clean
+clone with an empty HOME (21.4 of them in `make check`) and 144 CPU-minutes in all, so a
+2-core machine needs about 75 minutes.
 `make corners` runs the search, wake-up and noise at all five corners without the full
 sign-off, `make sweeps` runs compression, stability and the safe-operating-area bench at every
 corner, and `make mismatch` runs the null search on 100 mismatch samples at typical and 30 at
