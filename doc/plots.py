@@ -4,7 +4,6 @@ Usage: python3 doc/plots.py build/signoff/timeslotcanceller/spec
 Writes doc/img/null_map.png and doc/img/wakeup.png, which are committed with this script.
 """
 
-import re
 import sys
 from pathlib import Path
 

@@ -1,5 +1,4 @@
 
-import pytest
 
 from timeslotcanceller import inner, spice, stability
 

@@ -44,8 +44,8 @@ def window_mean(centers, gains, start, stop):
     return complex(np.mean(gains[inside]))
 
 
-# Each rising edge gets 120 ns, 20 ns more than the settling limit, and the macro is off for
-# 40 ns between them, long enough for the bias core to collapse.
+# Each rising edge gets 120 ns, 20 ns more than the settling limit, with the macro off for
+# 40 ns between them.
 RISE_1, FALL, RISE_2, END = 2e-9, 122e-9, 162e-9, 282e-9
 REFERENCE_START, REFERENCE_STOP = 10e-9, 20e-9
 STEP = 1.0 / (28e9 * 8)
