@@ -58,9 +58,10 @@ Two commands set up and check the design (after the tools below are installed):
     make null      # the main job: null search at the typical corner
     make check     # the tests, then signoff on each configuration in signoff/
 
-`make check` is the test command that CI runs. On 8 cores `.ci/run` took 22 minutes on a clean
-clone with an empty HOME (21.4 of them in `make check`) and 144 CPU-minutes in all, so a
-2-core machine needs about 75 minutes.
+`make check` is the test command that CI runs. On 8 cores `.ci/run` took 22 and 25 minutes on
+two clean clones with an empty HOME (21.4 and 24.7 of them in `make check`) and 144 and 164
+CPU-minutes in all. The second figure is over the 150 CPU-minutes that a 2-core machine can give
+within CI's limit, so the run time is still open.
 `make corners` runs the search, wake-up and noise at all five corners without the full
 sign-off, `make sweeps` runs compression, stability and the safe-operating-area bench at every
 corner, and `make mismatch` runs the null search on 100 mismatch samples at typical and 30 at
