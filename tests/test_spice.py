@@ -23,6 +23,17 @@ def test_wrdata_table_is_read():
     assert waves[1] == [0.5, 0.6, 0.7]
 
 
+def test_repeated_stop_time_keeps_the_last_row():
+    time, (wave,) = spice.table(CASES / "wrdata_repeated_end.txt", 1)
+    assert time == [0.0, 1e-12, 2e-12]
+    assert wave == [0.0, 0.1, 0.25]
+
+
+def test_repeated_time_inside_a_run_is_kept_for_the_checks():
+    time, _ = spice.table(CASES / "wrdata_repeated_inside.txt", 1)
+    assert time == [0.0, 1e-12, 1e-12, 2e-12]
+
+
 @pytest.mark.parametrize("name", ["wrdata_short_row.txt", "wrdata_garbled.txt", "wrdata_absent.txt"])
 def test_broken_tables_fail(name):
     with pytest.raises(spice.SimulationError):

@@ -30,7 +30,8 @@ def p1db(power_dbm, gain_db, drop_db=1.0):
 
 
 POWERS_DBM = [-32, -18, -14, -12, -10, -8, -6]
-LEVEL = 15e-9
+# Up to -8 dBm the gain moves by 0.01 dB at most between 10 and 15 ns into a level
+LEVEL = 10e-9
 WINDOW = 3e-9
 RAMP = 0.2e-9
 STEP = 1.0 / (28e9 * 12)
@@ -68,9 +69,7 @@ def _deck_body(vdd, gain, phase, data, powers):
 def measure(env, gain, phase, powers=POWERS_DBM):
     """Gain at the end of each power level, then the 1 dB point."""
     data = "compression.txt"
-    fixture = (spice.ROOT / spice.FIXTURE).read_text()
-    staged = "\n".join(line for line in fixture.splitlines() if not line.startswith("vtone "))
-    body = staged + "\n" + _deck_body(env["vdd"], gain, phase, data, powers)
+    body = spice.fixture(drop="vtone ") + "\n" + _deck_body(env["vdd"], gain, phase, data, powers)
     spice.run(spice.deck("compression", env, body, fixture=False), env["folder"], "compression", minutes=60)
     time, (wave,) = spice.table(env["folder"] / data, 1)
     gain_db = []

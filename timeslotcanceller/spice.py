@@ -50,6 +50,15 @@ def deck(title, env, body, fixture=True):
     return "\n".join(lines) + "\n"
 
 
+def fixture(drop):
+    """The fixture without its lines that start with drop, for a bench with its own source."""
+    text = (ROOT / FIXTURE).read_text()
+    kept = [line for line in text.splitlines() if not line.startswith(drop)]
+    if len(kept) == len(text.splitlines()):
+        raise SimulationError(f"the fixture has no line starting with {drop!r}")
+    return "\n".join(kept)
+
+
 def spiceinit():
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     models = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -127,6 +136,10 @@ def table(path, columns):
             rows.append([float(word) for word in words])
         except ValueError as error:
             raise SimulationError(f"{path.name}:{number}: garbled line") from error
+    # ngspice can end a run with a second row at the stop time, after a step below the
+    # printed precision; the later row is the final solution
+    if len(rows) > 2 and rows[-1][0] == rows[-2][0]:
+        del rows[-2]
     if len(rows) < 2:
         raise SimulationError(f"{path.name} holds no waveform")
     time = [row[0] for row in rows]

@@ -36,8 +36,10 @@ INNER_NODES = {
     "ptat_core": "v(xdut.xbias.vbe)",
     "lna_in": "v(lna_in)",
 }
-# RF loops: enabled from the start and kicked at once, judged 30 to 70 ns after the kick
-KICK, WINDOW = 0.5e-9, (30.5e-9, 70.5e-9)
+# RF loops: enabled from the start and kicked at once, judged 10 to 30 ns after the kick.
+# The kick leaves about 300 uV on vga_out and the buffer collector, so a mode passes only if it
+# decays by 3x within 10 ns, which is stricter than a later window.
+KICK, WINDOW = 0.5e-9, (10.5e-9, 30.5e-9)
 
 # Trapezoidal at a 2 ps cap. Trapezoidal integration keeps the amplitude of a mode that it
 # samples five times a period (100 GHz), while a 0.1 ns cap damps a 40 GHz growing mode until

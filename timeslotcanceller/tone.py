@@ -39,6 +39,26 @@ def phasors(time, wave, f0, start=None, stop=None):
     return centers, amplitude
 
 
+def prewarped(f0, step):
+    """Drive frequency at which trapezoidal steps of a fixed size respond as the circuit at f0.
+
+    Trapezoidal integration is the bilinear transform, so a fixed step h shows the circuit's
+    response at tan(pi f h)/(pi h) when it is driven at f.
+    """
+    if not (f0 > 0 and step > 0 and f0 * step < 0.5):
+        raise SimulationError("the step must resolve the tone: 0 < f0*step < 0.5")
+    return float(np.arctan(np.pi * f0 * step) / (np.pi * step))
+
+
+def uniform_steps(time, step, share=0.99):
+    """Fail unless nearly every step of a run is exactly step, as prewarping assumes."""
+    time, _ = _checked(time)
+    exact = np.isclose(np.diff(time), step, rtol=1e-3, atol=0)
+    if np.mean(exact) < share:
+        raise SimulationError(f"only {100 * np.mean(exact):.1f} % of the steps are {step:.4g} s; "
+                              "the prewarped tone needs a fixed step")
+
+
 def gains(time, wave_in, wave_out, f0, start=None, stop=None):
     """Complex gain from wave_in to wave_out, one value per period."""
     centers, amplitude_in = phasors(time, wave_in, f0, start, stop)

@@ -48,7 +48,13 @@ def window_mean(centers, gains, start, stop):
 # 40 ns between them.
 RISE_1, FALL, RISE_2, END = 2e-9, 122e-9, 162e-9, 282e-9
 REFERENCE_START, REFERENCE_STOP = 10e-9, 20e-9
+
+# Fixed trapezoidal steps of 4.46 ps with the tone prewarped to 26.68 GHz give the AC gain at
+# 28 GHz within 0.1 dB and 1 degree. trtol is raised only so that the error control keeps the
+# step fixed. Gear at the steps its error control picked read the gain 1.6 dB and 63 degrees
+# off and the settling 3 ns short, because its damping flattens the tanks.
 STEP = 1.0 / (28e9 * 8)
+DRIVE = tone.prewarped(28e9, STEP)
 
 
 def _deck_body(vdd, gain, phase, data, edges):
@@ -60,12 +66,14 @@ def _deck_body(vdd, gain, phase, data, edges):
         source = f"ven en_src 0 dc {vdd}"
         stop = REFERENCE_STOP
     return "\n".join([
-        spice.setup(gain, phase, tone_sin=1),
+        spice.fixture(drop="vtone "),
+        f"vtone tone_src 0 dc 0 sin(0 {{tone_amp}} {DRIVE:.9e})",
+        spice.setup(gain, phase),
         source,
-        ".options method=gear reltol=1e-3",
+        ".options method=trap reltol=1e-3 trtol=20",
         ".control",
         "save v(tx_in) v(lna_in)",
-        f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",
+        f"tran {STEP:.6e} {stop:.4g} 0 {STEP:.6e}",
         f"wrdata {data} v(tx_in) v(lna_in)",
         ".endc",
     ])
@@ -76,10 +84,11 @@ def measure(env, gain, phase):
     runs = {}
     for name, edges in (("reference", False), ("edges", True)):
         data = env["folder"] / f"wakeup_{name}.txt"
-        text = spice.deck(f"wake-up {name}", env, _deck_body(env["vdd"], gain, phase, data.name, edges))
-        spice.run(text, env["folder"], f"wakeup_{name}", minutes=40)
+        body = _deck_body(env["vdd"], gain, phase, data.name, edges)
+        spice.run(spice.deck(f"wake-up {name}", env, body, fixture=False), env["folder"], f"wakeup_{name}", minutes=40)
         time, (wave_in, wave_out) = spice.table(data, 2)
-        runs[name] = tone.gains(time, wave_in, wave_out, 28e9)
+        tone.uniform_steps(time, STEP)
+        runs[name] = tone.gains(time, wave_in, wave_out, DRIVE)
     reference = window_mean(*runs["reference"], REFERENCE_START, REFERENCE_STOP)
     figures = judge(*runs["edges"], reference)
     figures["gain_db"] = 20 * np.log10(abs(reference))
