@@ -169,16 +169,17 @@ RTPS loads on the RF card
    On the kit's RF MOS card (rfmode=1) the first-cut loads, L = 0.7 um fingers, give 39 degrees
    at 10 dB because the NQS channel and the gate resistance leave a Q below 3. Single-finger
    instances at L = 0.15 um keep a Q of 9 to 18 (one finger, 28 GHz, gate driven, typical)
-   but only a capacitance ratio near 2. Three load designs were built and run on the rtps
+   but only a capacitance ratio near 2. Four load designs were built and run on the rtps
    bench at all five corners:
 
-   ==========================================  ==============  ============  =========
-   Loads                                       Range           Worst loss    Instances
-   ==========================================  ==============  ============  =========
-   first cut, RF card                          39 deg          10 dB         6
-   W 1u fingers, sources and drains driven     74 to 91 deg    5.5 to 5.9 dB 224
-   W 4u fingers, shared gate, 51 deg section   64 to 82 deg    5.5 to 5.9 dB 48
-   ==========================================  ==============  ============  =========
+   ============================================  ==============  ============  =========
+   Loads                                         Range           Worst loss    Instances
+   ============================================  ==============  ============  =========
+   first cut, RF card                            39 deg          10 dB         6
+   W 1u fingers, sources and drains driven       74 to 91 deg    5.5 to 5.9 dB 224
+   W 4u fingers, shared gate, 51 deg section     64 to 82 deg    5.5 to 5.9 dB 48
+   W 2u fingers, sources driven, 10 kohm feeds   60 to 63 deg    4.7 to 5.8 dB 48
+   ============================================  ==============  ============  =========
 
    The RTPS rows need 120 degrees and the null needs its phase inside the range at every
    corner: with the last design the needed phase sits 4.5 to 35 degrees inside the ends. A
@@ -188,6 +189,19 @@ RTPS loads on the RF card
    point of the macro took 0.2 s with the default card, 3.4 s with 224 NQS instances and
    0.45 to 0.68 s with 48, and every transient scales the same way, which the CI budget
    cannot carry at five corners. The loads stay on the default card, listed as open.
+
+   The fourth design puts three groups of eight 2 um fingers on each load, each group with its
+   own MIM and a 10 kohm gate feed, because 2 kohm feeds cost 1.2 dB against the small finger
+   capacitance. A 54 degree lowpass section at the RTPS output places the range. Its span of
+   vphase is 0.73 to 0.81 V. With lossless coils the same fingers would reach only 89 to 132
+   degrees, so the fingers, not the coils, set the range. The phase that the null asks of the
+   RTPS (its S21 at the null's vphase) is -98 degrees at typical, -93 at slow, -106 at fast,
+   -67 at slow_hot and -122 at fast_cold, a spread of 55 degrees, while the ends of the range
+   move 16 degrees the other way between slow_hot and fast_cold. The needed phase then lies
+   7 degrees past the range at slow_hot, where the search found 20.2 dB with vphase at its
+   end, and 1 degree past it at fast_cold (46.8 dB). A macro AC point took 1.1 to 1.6 s
+   against 0.31 s on the default card on a shared machine. A one-stage RF-card RTPS therefore
+   needs the rest of the path to spread its phase much less over the corners.
 
    Driving the gates from the tap ladder cannot spread the phase over 0.8 V, because the taps
    never rise above vtune and nothing moves below the finger threshold. Holding the gates at a
@@ -274,19 +288,41 @@ Supply bench columns
 
 Wake-up and inner-stability run time
    At reltol = 1e-4 the wake-up transient took 0.76 ps steps on average with a 4.5 ps cap
-   (7893 accepted and 3509 rejected points in 6 ns), 30 CPU-minutes a corner. At 1e-3 the
-   step follows the cap, and with 8 points a period and 120 ns after each rising edge
-   (40 ns off between them) a corner takes about 7 CPU-minutes. The inner-stability runs
-   start enabled and are kicked at once, with a 2 ps trapezoidal cap that still shows a
-   growing 100 GHz tank (unit tests); the enable edge gets its own run at the null with a
-   10 ps cap for the slow bias loops.
+   (7893 accepted and 3509 rejected points in 6 ns), 30 CPU-minutes a corner. At 1e-3 it took
+   about 8 CPU-minutes a corner, with 120 ns after each rising edge and 40 ns off between
+   them. The inner-stability runs start enabled and are kicked at once, with a 2 ps
+   trapezoidal cap that still shows a growing 100 GHz tank (unit tests). The enable edge gets
+   its own run at the null with a 10 ps cap for the slow bias loops.
+
+   The kicked runs were first judged 30 to 70 ns after the kick. The kick leaves about 300 uV
+   on vga_out and the buffer collector, decaying with a time constant near 1.3 ns, and every
+   kicked run at typical was below 0.3 uV from 10 ns on. They are now judged 10 to 30 ns after
+   the kick, so a mode passes only if it decays three times faster than before, and a corner
+   takes about 5 CPU-minutes instead of 9.
 
 Compression at a loose tolerance
    The same reltol of 1e-3 in the compression staircase read the small-signal gain 2 dB low
    and put the 1 dB point at -8.8 dBm at slow, against -11.4 dBm at 1e-4 on the same deck. Gear
    integration damps the 28 GHz tone at the looser tolerance. Compression stays at 1e-4 and
-   loses its two highest levels instead. The wake-up run keeps 1e-3, because it compares the
-   gain with a reference run at the same settings, so the damping cancels in the ratio.
+   loses its two highest levels instead. Each level is now held for 10 ns instead of 15, since
+   up to -8 dBm the gain moved by 0.01 dB at most over the last 5 ns (typical, -11.24 against
+   -11.26 dBm). Trapezoidal steps with a prewarped tone, as in the wake-up bench, put the
+   1 dB point at -11.7 and -10.7 dBm with 12 and 16 points a period, because the harmonics
+   are warped differently from the fundamental, so compression keeps gear at 1e-4.
+
+Wake-up gain read through gear damping
+   At reltol = 1e-3 gear took steps of 2.7 ps (13 points a period), and its damping at that
+   step lowers the Q of every tank in the path. The reference gain read -23.7 dB at
+   -155 degrees, against -22.1 dB at -92 degrees from the AC analysis at the same point
+   (typical), and the settling, which the damping flattens, read 41.0 ns. An earlier note
+   held that the damping cancels against the reference run, but it cancels only in the
+   settled gain, not in how strongly the gain follows the bias. The bench now runs
+   trapezoidal integration at a fixed 4.46 ps step and drives the tone at 26.68 GHz, the
+   frequency that the bilinear transform maps onto 28 GHz at that step. The reference then
+   reads -22.19 dB at -93.0 degrees, the settling 43.8 ns, and the run takes 5 CPU-minutes a
+   corner instead of 8. The bench fails if fewer than 99 % of the steps are the fixed step,
+   and a unit test drives a tank of loaded Q = 15 both ways: the prewarped tone reads its
+   gain within 0.001 dB and 0.001 degrees, a 28 GHz drive 5.5 dB and 58 degrees off.
 
 Crossed corners
    The block benches also run at four crossings in ``signoff/crossings.toml``: slow and cold at
