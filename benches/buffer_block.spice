@@ -1,8 +1,9 @@
 Injection buffer block bench at 28 GHz
 
-xbuf in out ibias vcas vdd 0 inj_buffer
+xbuf in out ibias vcas en vdd 0 inj_buffer
 
 vsupply vdd 0 {vdd}
+ven en 0 dc {vdd}
 
 * bias stand-ins
 * vcas follows Vbe + 0.5 V of the bias cell behind 1 kohm.
@@ -59,6 +60,7 @@ end
 alter iibias dc = 0
 alter rbias_off = 1k
 alter vbias_on dc = 0
+alter ven dc = 0
 op
 let const.idd_off = -i(vsupply) * 1e6
 destroy all

@@ -244,9 +244,33 @@ Powered-down points in the VGA sweep
 
 Q2 and Q3 at the disable edge
    At the en falling edge the cascode bases follow vcas down through their RC while C1 keeps
-   Q1 on, so casc is dragged down and Q2 reaches Vce = 1.68 V at typical and 1.85 V at fast,
-   over the card's 1.6 V. An inverter-driven discharge of the Q1 base feed gave 1.64 V. This
-   is open; the next step is to sequence the disable edge.
+   Q1 on, so casc was dragged down and Q2 reached Vce = 1.64 V at typical and 1.82 V at fast,
+   over the card's 1.6 V. An inverter-driven discharge of the Q1 base feed gave 1.64 V with a
+   small switch. A 10u switch turned Q1 off in time, but the feed sits behind only R1, so it
+   also pulled the bias cell's output lines down while vddsw was still up (1.72 V across MBP
+   at fast_cold). A 2u/0.45u thick-oxide NMOS driven by an inverted en now pulls base1 itself, so
+   Q1 is off within about a nanosecond while the cascode bases are still near vcas. casc then
+   rises to a Vbe below them and the hold network takes it over, 0.7 V at typical. Over the
+   power cycle Q2 and Q3 now stay within 1.50 V at every corner, and the switch costs
+   0.04 dB of VGA gain.
+
+Buffer cascode in power-down
+   The buffer had no hold on casc. With the bias off, base_cas sits at 0 V, casc floated down
+   to -0.38 V, and Q2 carried the supply and that offset, 2.18 V at typical and 2.27 V at fast.
+   The buffer now takes en and has the VGA's hold network on casc (1.15 to 1.54 V in
+   power-down) and the same base1 pull-down for the disable edge. Without the clamp that the
+   hold network applies while enabled, casc rose to 2.0 V at the enable edge at fast_cold, as
+   the cascode base stepped up through Q2's base-emitter capacitance.
+
+Buffer cascode at the null
+   With the -12 dBm tone the primary swings the buffer collector 0.3 V above vdd, and with
+   casc at 0.45 V Q2 reached Vce = 1.79 V at fast and 1.67 V at fast_cold. The power-down
+   figure had hidden this. vcas is lowest where vdd is highest, so base_cas is now lifted in
+   proportion to vdd - vcas: an en-switched 1.35 kohm resistor from vdd into base_cas, with R8
+   raised from 1 to 2 kohm, lifts it by 0.05 V at slow and 0.23 V at fast. Q2 then peaks at
+   1.56 V at fast. The lift returns 0.12 mA into vcas at fast and raises it by 14 mV, the macro
+   draws 9.71 mA there instead of 9.52 mA, and the slow_hot gain margin at the null grows from
+   0.13 to 0.27 dB (nullsearch) because Q1 gains collector headroom.
 
 Tap settling after the ladder switch
    With the ladders opened in power-down the taps must fall from vtune to their ratios after

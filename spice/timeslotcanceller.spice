@@ -27,7 +27,7 @@ xvga vga_in vga_out vgain en ivga vcas vdd gnd vga
 xload vdd vga_out gnd coil l=700p
 
 xrtps vga_out buffer_in vphase en gnd rtps
-xbuffer buffer_in buffer_out ibuf vcas vdd gnd inj_buffer
+xbuffer buffer_in buffer_out ibuf vcas en vdd gnd inj_buffer
 xinjection buffer_out vdd lna_in gnd injection
 
 * Supply decoupling

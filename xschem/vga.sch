@@ -23,7 +23,8 @@ N -520 0 -520 30 {}
 N -520 90 -520 320 {}
 C {sg13g2_pr/cap_cmim.sym} -440 0 3 0 {name=C2 model=cap_cmim w=2.304e-05 l=2.304e-05 m=1 spiceprefix=X}
 N -520 0 -470 0 {}
-N -410 0 -360 0 {}
+N -410 0 -380 0 {}
+N -380 0 -360 0 {}
 C {sg13g2_pr/rppd.sym} -360 -60 0 0 {name=R2 w=5.000e-07 l=3.620e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N -360 -30 -360 0 {}
 N -360 0 -300 0 {}
@@ -153,7 +154,8 @@ N -740 -560 100 -560 {}
 N 100 -560 780 -560 {}
 N -740 320 -600 320 {}
 N -600 320 -520 320 {}
-N -520 320 -300 320 {}
+N -520 320 -380 320 {}
+N -380 320 -300 320 {}
 N -300 320 -70 320 {}
 N -70 320 120 320 {}
 N 120 320 780 320 {}
@@ -389,7 +391,7 @@ T {R8, C3 and R9, C4: matched base RC,} -300 -500 0 0 0.15 0.15 {}
 T {tau 3.7 ns at slow with 1 kohm at vcas} -300 -480 0 0 0.15 0.15 {}
 T {C5 to C8: wire load estimates until extraction} 320 -540 0 0 0.15 0.15 {}
 T {Power-down hold of casc. With the bias off it keeps casc} 960 -480 0 0 0.15 0.15 {}
-T {at 1.1 to 1.5 V, so Q1, Q2 and Q3 stay below 1.6 V Vce.} 960 -460 0 0 0.15 0.15 {}
+T {at 1.1 to 1.55 V, so Q1, Q2 and Q3 stay below 1.6 V Vce.} 960 -460 0 0 0.15 0.15 {}
 T {M22, M23 3u/1u recharge casc within ns after en falls.} 960 -440 0 0 0.15 0.15 {}
 T {M24, M25 0.3u/10u: two Vt cap the hold level} 960 -40 0 0 0.15 0.15 {}
 T {at tens of nA in power-down.} 960 -20 0 0 0.15 0.15 {}
@@ -418,3 +420,27 @@ T {M15 on vcas: no leakage into M16} 880 1060 0 0 0.15 0.15 {}
 T {with the bias off} 880 1080 0 0 0.15 0.15 {}
 T {M16, M17 thick oxide: M17 sees vdd against a grounded} 980 720 0 0 0.15 0.15 {}
 T {vcas. 20u for headroom at 1.62 V, -40 C.} 980 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 150 0 0 {name=M30 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
+N -380 0 -380 120 {}
+N -380 180 -380 320 {}
+C {devices/lab_pin.sym} -420 150 0 0 {name=l91 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} -380 150 0 1 {name=l92 sig_type=std_logic lab=gnd}
+T {M30 pulls base1 down as en falls, so Q1 is off before the cascode} -740 230 0 0 0.15 0.15 {}
+T {bases fall and Q2 and Q3 keep Vce below 1.6 V. 2u: few fF on base1.} -740 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -300 0 0 {name=M28 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -200 0 0 {name=M29 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.145p ad=0.145p ps=1.58u pd=1.58u"}
+C {devices/lab_pin.sym} 1100 -330 3 0 {name=l93 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1100 -300 0 1 {name=l94 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1100 -200 0 1 {name=l95 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1100 -170 1 0 {name=l96 sig_type=std_logic lab=gnd}
+N 1100 -270 1100 -250 {}
+N 1100 -250 1100 -230 {}
+N 1100 -250 1160 -250 {}
+C {devices/lab_pin.sym} 1160 -250 0 1 {name=l97 sig_type=std_logic lab=en_n}
+N 1060 -300 1040 -300 {}
+N 1040 -300 1040 -250 {}
+N 1040 -250 1040 -200 {}
+N 1040 -200 1060 -200 {}
+N 1020 -250 1040 -250 {}
+C {devices/lab_pin.sym} 1020 -250 0 0 {name=l98 sig_type=std_logic lab=en}
+T {M28, M29: en_n for M30} 1020 -140 0 0 0.15 0.15 {}
