@@ -57,6 +57,11 @@ let core_ua = @q.xbias.xq1.qnpn13g2[ic]*1e6
 let idd_on_ua = -i(vsup)*1e6
 let load_ua = i(vmc)*1e6
 let mirror_ratio = @n.xbias.xmpa.nsg13_lv_pmos[ids]/@n.xbias.xmpb.nsg13_lv_pmos[ids]
+* output mirrors against the core branches, scaled by the drawn widths
+let iptat = abs(@n.xbias.xmpb.nsg13_lv_pmos[ids])
+let ictat = abs(@n.xbias.xmpc.nsg13_lv_pmos[ids])
+let ivga_ratio = i(vmv)/(iptat*12.38/10.5 + ictat*18.25/4.9)
+let ibuf_ratio = i(vmb)/(iptat*14.02/10.5 + ictat*20.73/4.9)
 set vcas_zero = $&vcas_v
 set ivga_ua = $&ivga_ua
 set ibuf_ua = $&ibuf_ua
@@ -64,6 +69,8 @@ set core_ua = $&core_ua
 set idd_on_ua = $&idd_on_ua
 set load_ua = $&load_ua
 set mirror_ratio = $&mirror_ratio
+set ivga_ratio = $&ivga_ratio
+set ibuf_ratio = $&ibuf_ratio
 
 * load regulation: 40 uA more load, then 30 uA returned
 alter iextra dc = 40u
@@ -122,6 +129,8 @@ echo "ibuf_spread_pct = $&spread_b"
 echo "ibias_spread_pct = $&ibias_spread_pct"
 echo "core_ua = $core_ua"
 echo "mirror_ratio = $mirror_ratio"
+echo "ivga_ratio = $ivga_ratio"
+echo "ibuf_ratio = $ibuf_ratio"
 echo "mirror_ratio_m40c = $ratio_cold"
 echo "mirror_ratio_85c = $ratio_hot"
 echo "core_load_ua = $core_load_ua"

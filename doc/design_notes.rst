@@ -220,6 +220,37 @@ Slow vcas after the rework
    start-up pull-down, three times the nbias current and half the level-shift resistance at
    twice the current give 29 to 41 ns. The cell draws 0.83 mA at typical instead of 0.65.
 
+Thin-oxide mirror drains at the enable edge
+   The output mirrors drained straight into the VGA and buffer replica bases, which charge
+   for several nanoseconds after vddsw is up, so MVP held 1.66 V from drain to source at fast
+   and 1.49 V at slow in a power cycle (soa). MRP and MRC into nbias and MNB into ctat were
+   held near 1.23 V only by the kick pulse on ctat. The output mirrors, MRP and MRC now drive
+   thick-oxide cascodes. The output cascodes' gate follows vddsw less a replica of their Vsg
+   and the drop across RKT, so the mirrors keep 0.36 to 0.70 V in the macro and the cascodes
+   still have 0.22 V at slow with the replica bases near 1 V. The cascode behind MRP and MRC has its own
+   divider at 0.12 of vddsw, because its gate settles within a nanosecond there, while under
+   the output cascodes' 190 um of gate it took 15 ns and dragged nbias and vcas with it. A
+   thick-oxide NMOS with its gate on vddsw keeps MNB's drain below vddsw less a threshold,
+   which replaces RCT. The lower drain voltage costs about 4 % of output current, so the
+   output mirrors, MRP and MRC are 3.1 % wider. The outputs now run at 0.94 to 0.97 of the
+   width ratio to the core branches (0.98 to 1.00 before) and ivga is 149.5 to 197.3 uA
+   over the five corners (154.3 to 196.8 uA before). MNK's drop at slow leaves MNB deeper in
+   triode, which lowers the Vbe/R current there by 3 % and widens bias_flat at slow to
+   3.5 %. The largest lv pair in the macro's power cycle is now MNB's drain at 1.14 V at fast
+   and MNA's drain at 1.07 V at typical (soa), and 1.27 V at slow and cold with 1.98 V.
+
+vcas overshoot with worst-case passives
+   At fast transistors with worst-case passives vcas overshot by 6.18 % after en rose. The
+   cause was the kick pulse that held ctat down while vddsw ramped. With high-side resistors
+   and MIMs its RC tail grew longer, and a fast hv NMOS kept pulling a few microamps out of
+   ctat until 15 ns after the edge. MRC mirrored that into nbias, which ran 9 % high, and the
+   level shift lifted vcas with it. With the cascodes and MNK in place the pulse had no
+   device left to protect, so it was removed with its capacitor and resistor. vcas now
+   overshoots by 0.05 % or less at the five corners and the four crossings, and settles
+   within 100 uV in 29.5 to 42.9 ns (33.7 ns at the crossing that failed). The worst corner,
+   slow_hot, moved from 41.6 to 42.9 ns, because the pulse had also sped up the ctat line
+   there.
+
 Start-up bench from rest
    A supply ramp from rest started the core by leakage alone once the gate lines started at
    gnd, so the planted fault was no longer caught. The bench now also ramps the cell alone
@@ -291,9 +322,7 @@ Compression at a loose tolerance
 Crossed corners
    The block benches also run at four crossings in ``signoff/crossings.toml``: slow and cold at
    1.98 V, fast and hot at 1.62 V, slow transistors with best-case passives, and fast
-   transistors with worst-case passives. Every block row holds there except the vcas overshoot
-   after en rises, 6.18 % at fast transistors with worst-case passives (0.15 % or less
-   elsewhere), which is listed as open. The RTPS range falls to 173 degrees at slow and cold
+   transistors with worst-case passives. Every block row holds there. The RTPS range falls to 173 degrees at slow and cold
    with 1.98 V, and the buffer match is -10.3 dB at fast with worst-case passives.
 
 Mismatch

@@ -97,18 +97,12 @@ en edge} 1700 42 0 0 0.14 0.14 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1940 0 0 0 {name=MSM l=0.45u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.48p ad=2.32p ps=25.74u pd=17.16u"}
 T {senses the core,
 wide for ss -40 C} 1900 42 0 0 0.14 0.14 {}
-C {sg13g2_pr/cap_cmim.sym} 2140 0 0 0 {name=CSV model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1640 400 0 0 {name=RKE w=0.5e-6 l=180e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {10 ns pulse} 1600 442 0 0 0.14 0.14 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1840 400 0 0 {name=MSN l=8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.087p ad=0.087p ps=1.18u pd=1.18u"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 400 0 0 {name=MSD l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.87p ad=0.87p ps=6.58u pd=6.58u"}
 T {ends the kick} 2000 442 0 0 0.14 0.14 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2240 400 0 0 {name=MSU l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
 T {pulls the PTAT
 line hard at ss} 2200 442 0 0 0.14 0.14 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2440 400 0 0 {name=MSV l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.174p ad=0.174p ps=1.78u pd=1.78u"}
-T {holds ctat down
-while vddsw ramps} 2400 442 0 0 0.14 0.14 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2640 400 0 0 {name=MD3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.087p ad=0.087p ps=1.18u pd=1.18u"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2840 400 0 0 {name=MD4 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.087p ad=0.087p ps=1.18u pd=1.18u"}
 T {weak: the
@@ -134,8 +128,6 @@ N 1560 0 1580 0 {lab=vdd}
 N 1580 0 1580 240 {lab=vdd}
 C {devices/lab_pin.sym} 1580 240 0 0 {name=l12 lab=vdd}
 N 1740 -30 1740 -100 {lab=en}
-N 2140 -30 2140 -100 {lab=en}
-N 1740 -100 2140 -100 {lab=en}
 C {devices/lab_pin.sym} 1740 -100 0 0 {name=l13 lab=en}
 N 1960 30 1960 220 {lab=sense}
 N 1860 370 1860 220 {lab=sense}
@@ -151,13 +143,6 @@ N 1900 0 1900 200 {lab=ptat}
 N 2260 370 2260 200 {lab=ptat}
 N 1900 200 2260 200 {lab=ptat}
 C {devices/lab_pin.sym} 1900 200 0 0 {name=l15 lab=ptat}
-N 2140 30 2140 180 {lab=kick_en}
-N 1640 370 1640 180 {lab=kick_en}
-N 2420 400 2400 400 {lab=kick_en}
-N 2400 400 2400 180 {lab=kick_en}
-N 1640 180 2400 180 {lab=kick_en}
-C {devices/lab_pin.sym} 1640 180 0 0 {name=l16 lab=kick_en}
-N 1640 430 1640 520 {lab=gnd}
 N 1860 430 1860 520 {lab=gnd}
 N 1860 400 1880 400 {lab=gnd}
 N 1880 400 1880 520 {lab=gnd}
@@ -167,9 +152,6 @@ N 2080 400 2080 520 {lab=gnd}
 N 2260 430 2260 520 {lab=gnd}
 N 2260 400 2280 400 {lab=gnd}
 N 2280 400 2280 520 {lab=gnd}
-N 2460 430 2460 520 {lab=gnd}
-N 2460 400 2480 400 {lab=gnd}
-N 2480 400 2480 520 {lab=gnd}
 N 2660 430 2660 520 {lab=gnd}
 N 2660 400 2680 400 {lab=gnd}
 N 2680 400 2680 520 {lab=gnd}
@@ -178,8 +160,6 @@ N 2860 400 2880 400 {lab=gnd}
 N 2880 400 2880 520 {lab=gnd}
 N 1640 520 2880 520 {lab=gnd}
 C {devices/lab_pin.sym} 1640 520 0 0 {name=l17 lab=gnd}
-N 2460 370 2460 120 {lab=ctat}
-C {devices/lab_pin.sym} 2460 120 0 0 {name=l18 lab=ctat}
 N 2620 400 2600 400 {lab=en_n}
 N 2600 400 2600 260 {lab=en_n}
 N 2820 400 2800 400 {lab=en_n}
@@ -373,9 +353,9 @@ N 6060 240 6860 240 {lab=en_n}
 C {devices/lab_pin.sym} 6060 240 0 0 {name=l28 lab=en_n}
 T {Vbe/R branch} 7380 -420 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7460 0 0 0 {name=MPC l=0.7u w=4.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.421p ad=0.7105p ps=10.96u pd=5.48u"}
-C {sg13g2_pr/rppd.sym} 7560 400 0 0 {name=RCT w=1e-6 l=20e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {MNB drain
-under 1.25 V} 7520 442 0 0 0.14 0.14 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7540 400 0 0 {name=MNK l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=4.35p ad=2.9p ps=31.74u pd=21.16u"}
+T {holds the MNB drain
+under vddsw - Vt} 7520 442 0 0 0.14 0.14 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7760 400 0 0 {name=MNB l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.16p ad=0.58p ps=9.16u pd=4.58u"}
 T {vber = Vbe - 0.2 V} 7720 442 0 0 0.14 0.14 {}
 C {sg13g2_pr/rppd.sym} 7960 400 0 0 {name=R3 w=1e-6 l=71e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -393,6 +373,12 @@ N 7480 0 7500 0 {lab=vddsw}
 N 7500 0 7500 -100 {lab=vddsw}
 N 7480 -100 7500 -100 {lab=vddsw}
 C {devices/lab_pin.sym} 7480 -100 0 0 {name=l30 lab=vddsw}
+N 7520 400 7500 400 {lab=vddsw}
+N 7500 400 7500 280 {lab=vddsw}
+C {devices/lab_pin.sym} 7500 280 0 0 {name=l54 lab=vddsw}
+N 7560 400 7580 400 {lab=gnd}
+N 7580 400 7580 460 {lab=gnd}
+C {devices/lab_pin.sym} 7580 460 0 1 {name=l55 lab=gnd}
 N 7560 430 7560 540 {lab=ctat_b}
 N 7780 370 7780 140 {lab=ctat_b}
 N 8300 140 8300 540 {lab=ctat_b}
@@ -426,12 +412,14 @@ vddsw} 8680 42 0 0 0.14 0.14 {}
 C {sg13g2_pr/rppd.sym} 8820 400 0 0 {name=RFB w=1e-6 l=3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 8920 0 0 0 {name=CFC model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 9020 400 0 0 {name=RFC w=1e-6 l=3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9120 0 0 0 {name=MVP l=0.7u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.61p ad=1.74p ps=19.74u pd=13.16u"}
-T {PTAT share} 9080 42 0 0 0.14 0.14 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9320 0 0 0 {name=MVC l=0.7u w=17.7u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.08p ad=3.08p ps=22.98u pd=22.98u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9120 0 0 0 {name=MVP l=0.7u w=12.38u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.6927p ad=1.7951p ps=20.31u pd=13.54u"}
+T {PTAT share,
+3 % wide for the
+cascode's Vds} 9080 42 0 0 0.14 0.14 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9320 0 0 0 {name=MVC l=0.7u w=18.25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.1755p ad=3.1755p ps=23.64u pd=23.64u"}
 T {Vbe/R share} 9280 42 0 0 0.14 0.14 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9520 0 0 0 {name=MBP l=0.7u w=13.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.958p ad=1.972p ps=22.14u pd=14.76u"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9720 0 0 0 {name=MBC l=0.7u w=20.1u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.886p ad=2.914p ps=29.12u pd=21.84u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9520 0 0 0 {name=MBP l=0.7u w=14.02u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.0494p ad=2.0329p ps=22.77u pd=15.18u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9720 0 0 0 {name=MBC l=0.7u w=20.73u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=4.0078p ad=3.0059p ps=29.96u pd=22.47u"}
 C {sg13g2_pr/cap_cpara.sym} 9220 400 0 0 {name=CWV model=cparasitic C=20f spiceprefix=X}
 T {wire estimate} 9180 442 0 0 0.14 0.14 {}
 C {sg13g2_pr/cap_cpara.sym} 9420 400 0 0 {name=CWB model=cparasitic C=20f spiceprefix=X}
@@ -483,14 +471,18 @@ N 9020 560 10370 560 {lab=ctat_f}
 C {devices/lab_pin.sym} 8920 140 0 0 {name=l39 lab=ctat_f}
 N 9020 370 9020 120 {lab=ctat}
 C {devices/lab_pin.sym} 9020 120 0 0 {name=l40 lab=ctat}
-N 9140 30 9140 180 {lab=ivga}
-N 9340 30 9340 180 {lab=ivga}
+N 9140 30 9140 80 {lab=dv}
+C {devices/lab_pin.sym} 9140 80 0 1 {name=l56 lab=dv}
+N 9340 30 9340 80 {lab=dv}
+C {devices/lab_pin.sym} 9340 80 0 1 {name=l57 lab=dv}
 N 9220 370 9220 180 {lab=ivga}
 N 10040 370 10040 180 {lab=ivga}
 N 9140 180 10040 180 {lab=ivga}
 C {devices/opin.sym} 9140 180 0 0 {name=p41 lab=ivga}
-N 9540 30 9540 160 {lab=ibuf}
-N 9740 30 9740 160 {lab=ibuf}
+N 9540 30 9540 80 {lab=db}
+C {devices/lab_pin.sym} 9540 80 0 1 {name=l58 lab=db}
+N 9740 30 9740 80 {lab=db}
+C {devices/lab_pin.sym} 9740 80 0 1 {name=l59 lab=db}
 N 9420 370 9420 160 {lab=ibuf}
 N 10240 370 10240 160 {lab=ibuf}
 N 9420 160 10240 160 {lab=ibuf}
@@ -527,9 +519,9 @@ T {PTAT source, wide
 to slew the load} 10740 42 0 0 0.14 0.14 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 10880 400 0 0 {name=MBN l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=4.35p ad=2.9p ps=31.74u pd=21.16u"}
 T {fast charge} 10840 442 0 0 0.14 0.14 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 10980 0 0 0 {name=MRP l=0.7u w=0.525u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.1522p ad=0.1522p ps=1.63u pd=1.63u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10980 0 0 0 {name=MRP l=0.7u w=0.54u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.1566p ad=0.1566p ps=1.66u pd=1.66u"}
 T {10 % PTAT} 10940 42 0 0 0.14 0.14 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 11180 0 0 0 {name=MRC l=0.7u w=4.41u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.279p ad=0.6394p ps=9.98u pd=4.99u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11180 0 0 0 {name=MRC l=0.7u w=4.55u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.3195p ad=0.65975p ps=10.26u pd=5.13u"}
 T {90 % Vbe/R} 11140 42 0 0 0.14 0.14 {}
 C {sg13g2_pr/cap_cmim.sym} 11380 0 0 0 {name=CNR model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 T {lifts nbias
@@ -606,8 +598,10 @@ N 12100 400 12120 400 {lab=gnd}
 N 12120 400 12120 520 {lab=gnd}
 N 10920 520 12120 520 {lab=gnd}
 C {devices/lab_pin.sym} 10920 520 0 0 {name=l49 lab=gnd}
-N 11000 30 11000 180 {lab=nbias}
-N 11200 30 11200 180 {lab=nbias}
+N 11000 30 11000 80 {lab=dn}
+C {devices/lab_pin.sym} 11000 80 0 1 {name=l60 lab=dn}
+N 11200 30 11200 80 {lab=dn}
+C {devices/lab_pin.sym} 11200 80 0 1 {name=l61 lab=dn}
 N 11380 30 11380 180 {lab=nbias}
 N 11100 370 11100 180 {lab=nbias}
 N 11060 400 11040 400 {lab=nbias}
@@ -638,12 +632,81 @@ so no thin-oxide device holds a voltage. On the falling edge MGP
 opens the header before the weak MENP brings up the clamps. On the
 rising edge MENN frees the clamps first and RHG delays the header,
 so vddsw ramps in about 3 ns and the branches follow it.} 0 820 0 0 0.2 0.2 {}
-T {The start-up devices are thick oxide, since kick and kick_en
-reach the supply and sense sits far below vddsw. kick restarts a
-dead core after a supply ramp. kick_en is a fixed pulse on the en
-edge that keeps the MNB drain under 1.32 V while vddsw ramps.} 900 820 0 0 0.2 0.2 {}
+T {The start-up devices are thick oxide, since kick reaches the
+supply and sense sits far below vddsw. kick restarts a dead core
+after a supply ramp.} 900 820 0 0 0.2 0.2 {}
 T {MPA drains into vbe through RPA, and a separate leg (MPS, MNA, Q3)
 makes the shift for MNB, so MPA keeps 0.6 V at 1.62 V and -40 C.} 1800 820 0 0 0.2 0.2 {}
 T {The core (60 uA), the nbias mirror and MIP are sized for the wake
 time. vcas comes within 100 uV of its final value about 40 ns after
 en rises at ss, where a 20 uA core took over 60 ns.} 2700 820 0 0 0.2 0.2 {}
+T {Cascodes} 12600 -420 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 12680 0 0 0 {name=RNT w=0.5e-6 l=64e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+T {gn = 0.12 vddsw} 12640 42 0 0 0.14 0.14 {}
+C {sg13g2_pr/rhigh.sym} 12680 400 0 0 {name=RNB w=0.5e-6 l=9e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 12860 0 0 0 {name=MRK l=0.45u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.9p ad=2.9p ps=21.16u pd=21.16u"}
+T {nbias mirror} 12820 42 0 0 0.14 0.14 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 13060 0 0 0 {name=MVK l=0.45u w=90u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=14.5p ad=13.05p ps=105.8u pd=95.22u"}
+T {ivga, 2 uA/um} 13020 42 0 0 0.14 0.14 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 13260 0 0 0 {name=MBK l=0.45u w=100u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=15.95p ad=14.5p ps=116.38u pd=105.8u"}
+T {ibuf, 2 uA/um} 13220 42 0 0 0.14 0.14 {}
+C {sg13g2_pr/rppd.sym} 13480 0 0 0 {name=RKT w=0.5e-6 l=100e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {sets the
+mirror Vds} 13440 42 0 0 0.14 0.14 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 13460 200 0 0 {name=MKD l=0.45u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.45p ad=1.45p ps=10.58u pd=10.58u"}
+T {cascode replica} 13500 242 0 0 0.14 0.14 {}
+C {sg13g2_pr/rppd.sym} 13480 400 0 0 {name=RKB w=0.5e-6 l=40e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 12680 -30 12680 -120 {lab=vddsw}
+N 12680 -120 13500 -120 {lab=vddsw}
+C {devices/lab_pin.sym} 12680 -120 0 0 {name=l62 lab=vddsw}
+N 12880 0 12900 0 {lab=vddsw}
+N 12900 0 12900 -120 {lab=vddsw}
+N 13080 0 13100 0 {lab=vddsw}
+N 13100 0 13100 -120 {lab=vddsw}
+N 13280 0 13300 0 {lab=vddsw}
+N 13300 0 13300 -120 {lab=vddsw}
+N 13480 -30 13480 -120 {lab=vddsw}
+N 13480 200 13500 200 {lab=vddsw}
+N 13500 200 13500 -120 {lab=vddsw}
+N 12680 30 12680 200 {lab=gn}
+N 12680 200 12680 370 {lab=gn}
+N 12840 0 12820 0 {lab=gn}
+N 12820 0 12820 200 {lab=gn}
+N 12680 200 12820 200 {lab=gn}
+C {devices/lab_pin.sym} 12680 200 0 0 {name=l63 lab=gn}
+N 12880 -30 12880 -80 {lab=dn}
+C {devices/lab_pin.sym} 12880 -80 0 1 {name=l64 lab=dn}
+N 12880 30 12880 100 {lab=nbias}
+C {devices/lab_pin.sym} 12880 100 0 1 {name=l65 lab=nbias}
+N 13080 -30 13080 -80 {lab=dv}
+C {devices/lab_pin.sym} 13080 -80 0 1 {name=l66 lab=dv}
+N 13080 30 13080 100 {lab=ivga}
+C {devices/lab_pin.sym} 13080 100 0 1 {name=l67 lab=ivga}
+N 13280 -30 13280 -80 {lab=db}
+C {devices/lab_pin.sym} 13280 -80 0 1 {name=l68 lab=db}
+N 13280 30 13280 100 {lab=ibuf}
+C {devices/lab_pin.sym} 13280 100 0 1 {name=l69 lab=ibuf}
+N 13480 30 13480 170 {lab=kref}
+C {devices/lab_pin.sym} 13480 100 0 1 {name=l70 lab=kref}
+N 13040 0 13020 0 {lab=gcas}
+N 13020 0 13020 300 {lab=gcas}
+N 13240 0 13220 0 {lab=gcas}
+N 13220 0 13220 300 {lab=gcas}
+N 13440 200 13420 200 {lab=gcas}
+N 13420 200 13420 300 {lab=gcas}
+N 13480 230 13480 370 {lab=gcas}
+N 13020 300 13480 300 {lab=gcas}
+C {devices/lab_pin.sym} 13020 300 0 0 {name=l71 lab=gcas}
+N 12680 430 12680 520 {lab=gnd}
+N 13480 430 13480 520 {lab=gnd}
+N 12680 520 13480 520 {lab=gnd}
+C {devices/lab_pin.sym} 12680 520 0 0 {name=l72 lab=gnd}
+T {The output mirrors, MRP and MRC drive thick-oxide cascodes, so that
+no thin-oxide drain sees vddsw while ivga, ibuf or nbias still sit low
+after the en edge. gcas follows vddsw less a replica of the cascode's
+Vsg and 0.35 to 0.7 V across RKT, which holds the mirror drains near
+the core's diode voltage. gn stays above 0.2 V at 1.98 V, so the dn
+floor keeps MRP and MRC under 1.32 V, and it has its own divider, because
+the slow settling of gcas under the large cascode gates would pull nbias
+and vcas with it. MNK lets MNB's drain follow ctat only up to vddsw less
+a threshold.} 12600 820 0 0 0.2 0.2 {}
