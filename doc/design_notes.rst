@@ -382,8 +382,11 @@ Wake-up gain read through gear damping
 Crossed corners
    The block benches also run at four crossings in ``signoff/crossings.toml``: slow and cold at
    1.98 V, fast and hot at 1.62 V, slow transistors with best-case passives, and fast
-   transistors with worst-case passives. Every block row holds there. The RTPS range falls to 173 degrees at slow and cold
-   with 1.98 V, and the buffer match is -10.3 dB at fast with worst-case passives.
+   transistors with worst-case passives. The one failure was a vcas overshoot of 6.18 % after
+   en rose with fast transistors and worst-case passives (0.15 % or less elsewhere), which
+   the bias repair above removed. The row stays in that configuration. The RTPS range falls
+   to 173 degrees at slow and cold with 1.98 V, and the buffer match is -10.3 dB at fast with
+   worst-case passives.
 
 Mismatch
    ``make mismatch`` (``signoff sim signoff/timeslotcanceller.toml nullsearch --corner typical
