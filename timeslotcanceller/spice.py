@@ -45,6 +45,9 @@ def deck(title, env, body, fixture=True):
     lines += [f".include {ROOT / level}" for level in LEVELS]
     if fixture:
         lines.append(f".include {ROOT / FIXTURE}")
+    # At the default pivot threshold one null-search point at slow failed its operating
+    # point through every gmin and source step; 1e-2 pivots on larger entries.
+    lines.append(".options pivrel=1e-2")
     lines.append(body.strip())
     lines.append(".end")
     return "\n".join(lines) + "\n"
