@@ -165,12 +165,13 @@ is listed in ``signoff/pending``.
        absorption notch with one device a finger, which is how an extracted RF device is
        simulated.
      - serious
-     - Open. Three load designs on the RF card were built and measured (design notes, RTPS on
-       the RF card): the best single stage sweeps 64 to 91 degrees within 6 dB at the five
-       corners, short of the 120 degree row, and its 48 to 224 NQS instances make every
-       transient of the macro 2.5 to 20 times slower. The loads stay on the default card until
-       a phase element on the RF card covers the null's phase at every corner within the loss
-       and CI budgets.
+     - Open. Four load designs on the RF card were built and measured (design notes, RTPS on
+       the RF card). The best single stage sweeps 64 to 91 degrees within 6 dB at the five
+       corners, short of the 120 degree row, and its 48 to 224 NQS instances make every point
+       of the macro 2 to 17 times slower. The phase that the null needs spreads 55 degrees
+       over the corners, so with 60 degrees of range it falls outside at slow_hot. The loads
+       stay on the default card until a phase element on the RF card covers the null's phase
+       at every corner within the loss and CI budgets.
      - ``rtps`` bench prints the load Q (``load_q_*``); pending ``rtps_rf_card``
    * - 19
      - Thin-oxide devices hold the whole supply in power-down: the bias cell's mirror PMOS
@@ -181,9 +182,10 @@ is listed in ``signoff/pending``.
        worst lv MOS terminal pair and the npn13G2 instances that pass a card limit. Power-down
        now takes every thin-oxide device of the bias cell to gnd, the VGA interface mirrors are
        thick oxide behind vcas-gated cascodes, and a hold network keeps the VGA cascodes inside
-       vce_max while off. The cascodes at the disable edge and the buffer cascode in power-down
-       still pass the card's vce_max (design notes).
-     - ``soa`` bench, rows ``soa_lv`` and ``soa_npn`` (pending)
+       vce_max while off. The bias output mirrors drive thick-oxide cascodes, an en-driven
+       switch turns the VGA and buffer input devices off before the cascode bases fall, and the
+       buffer has its own cascode hold and a base lift that follows vdd (design notes).
+     - ``soa`` bench, rows ``soa_lv`` and ``soa_npn``
    * - 20
      - The control pins were not counted in power-down: the two tap ladders and the vgain
        divider draw 29 uA at the fast null and 72 uA at 1.2 V.
