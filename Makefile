@@ -38,8 +38,8 @@ sweeps: netlists
 	signoff sim $(CONFIG) compression stability soa --corner typical,slow,fast,slow_hot,fast_cold -j $(JOBS)
 
 mismatch: netlists
-	signoff sim $(CONFIG) nullsearch --corner typical --samples 100 -j $(JOBS)
-	signoff sim $(CONFIG) nullsearch --corner slow_hot --samples 30 -j $(JOBS)
+	signoff sim $(CONFIG) nullsearch --corner typical --samples 100 -j $(JOBS) --out build/mismatch/typical
+	signoff sim $(CONFIG) nullsearch --corner slow_hot --samples 30 -j $(JOBS) --out build/mismatch/slow_hot
 
 clean:
 	rm -rf build
