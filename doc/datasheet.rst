@@ -32,8 +32,9 @@ Operation
 ---------
 
 With en high the PTAT core runs at about 60 uA and feeds flat replica currents of 175 uA
-(VGA) and 198 uA (buffer) and the cascode base vcas. The VGA carries 3.5 mA and the buffer
-4.0 mA, 8.5 mA in all at typical. The VGA input load is 200 ohm, so most of the path gain sits
+(VGA) and 198 uA (buffer) and the cascode base vcas. The output mirrors drive their lines
+through thick-oxide cascodes, so no thin-oxide device sees more than 1.25 V at the five
+corners, enabled, disabled or at an edge (soa bench). The VGA carries 3.5 mA and the buffer 4.0 mA, 8.6 mA in all at typical. The VGA input load is 200 ohm, so most of the path gain sits
 ahead of the phase shifter and the buffer, whose noise then counts less.
 
 The phase shifter is a lumped coupled-line quadrature coupler with two reflective loads. Each
@@ -43,9 +44,10 @@ rppd ladder, so they turn on one after another and the phase moves over half a v
 vphase. Each gate is fed from its tap through 2 kohm, which keeps the ladder off the RF node.
 
 With en low the bias cell opens its header and takes every bias line and its thin-oxide
-devices to gnd, a hold network keeps the VGA cascode node up so that its cascodes do not hold
-the whole supply, and thick-oxide switches open the vgain divider and both tap ladders, so the
-control pins draw only leakage. Supply decoupling (25 pF of MIM, part of it behind 7 ohm to
+devices to gnd. In the VGA and the buffer an en-driven switch turns the input devices off
+before the cascode bases fall, and a hold network keeps each cascode node up, so that no
+npn13G2 holds the whole supply. Thick-oxide switches open the vgain divider and both tap
+ladders, so the control pins draw only leakage. Supply decoupling (25 pF of MIM, part of it behind 7 ohm to
 damp the bond wire) sits at the two RF supply taps.
 
 Pin currents
@@ -54,7 +56,7 @@ Pin currents
 ==============================  ==================  =========================================
 Pin                             Enabled (typical)   Powered down (fast, 1.98 V, 85 C)
 ==============================  ==================  =========================================
-vdd                             8.49 mA             0.16 uA
+vdd                             8.64 mA             0.16 uA
 vgain                           up to 28 uA         under 0.1 nA
 vphase                          up to 0.21 mA       2 nA at the null, 0.34 uA at 1.2 V
 en                              leakage             leakage
@@ -62,7 +64,7 @@ en                              leakage             leakage
 
 The vphase current is the two tap ladders (11 kohm each) with the gate leakage of the
 varactors in power-down. The powered-down figure of the specification counts every pin that
-stays driven: 0.46 uA at the fast corner with the controls at 1.2 V (supply bench).
+stays driven: 0.50 uA at the fast corner with the controls at 1.2 V (supply bench).
 
 The null search runs a 7 by 7 grid over the control box, then 3 by 3 grids that halve their
 step until it is under 1 mV, and ends with the zero of a plane fitted to the last grid. The

@@ -27,29 +27,32 @@ corner or mismatch sample of the run, and the margin is to the specification's l
 
 | Figure | Specification | Worst | Margin | Where | Range over corners |
 |---|---|---|---|---|---|
-| Cancellation at 28 GHz after the null search, typical | at least 30 dB | 99.8 dB | 69.8 dB | typical | |
-| Cancellation, every corner | at least 20 dB | 67.2 dB | 47.2 dB | slow_hot | 67.2 to 102.1 dB |
-| Cancellation, 10 mismatch samples | at least 20 dB | 95.9 dB | 75.9 dB | sample 2 | 95.9 to 106.0 dB |
-| Input P1dB at the null | at least -12 dBm | -11.4 dBm | 0.6 dB | slow | |
-| Added noise at lna_in, referred to the antenna | at most 290 K | 271 K | 19 K | fast | 193 to 271 K |
-| Wake-up to within 10 % of the enabled gain | at most 100 ns | 52.8 ns | 47.2 ns | slow | 30.1 to 52.8 ns |
-| Supply current, enabled | at most 10 mA | 8.49 mA | 1.51 mA | typical | |
-| Powered down, vdd and control pins at 0 V, null, 1.2 V | at most 2 uA | 0.46 uA | 1.54 uA | fast | |
+| Cancellation at 28 GHz after the null search, typical | at least 30 dB | 104.6 dB | 74.6 dB | typical | |
+| Cancellation, every corner | at least 20 dB | 73.3 dB | 53.3 dB | slow_hot | 73.3 to 104.6 dB |
+| Cancellation, 10 mismatch samples | at least 20 dB | 94.6 dB | 74.6 dB | sample 3 | 94.6 to 109.0 dB |
+| Input P1dB at the null | at least -12 dBm | -11.6 dBm | 0.4 dB | slow | |
+| Added noise at lna_in, referred to the antenna | at most 290 K | 277 K | 13 K | fast | 188 to 277 K |
+| Wake-up to within 10 % of the enabled gain | at most 100 ns | 55.3 ns | 44.7 ns | slow | 32.5 to 55.3 ns |
+| Supply current, enabled | at most 10 mA | 8.64 mA | 1.36 mA | typical | |
+| Powered down, vdd and control pins at 0 V, null, 1.2 V | at most 2 uA | 0.50 uA | 1.50 uA | fast | |
 | PTAT core current after start-up | at least 5 uA | 43.9 uA | 38.9 uA | slow | 43.9 to 85.0 uA |
 | Port mu, 1 to 100 GHz, null and box corners | at least 1 | 1.003 | 0.003 | slow | |
-| RMS on inner nets after a kick and an enable edge | at most 100 uV | 5.5 uV | 94.5 uV | slow_hot | 1.6 to 5.5 uV |
-| Largest lv MOS terminal pair over a power cycle | at most 1.32 V | 1.66 V | -0.34 V | fast | 1.49 to 1.66 V (open) |
-| npn13G2 instances past a card limit | none | 3 | | typical | 1 to 3 (open) |
+| RMS on inner nets after a kick and an enable edge | at most 100 uV | 3.5 uV | 96.5 uV | slow_hot | 2.3 to 3.5 uV |
+| Largest lv MOS terminal pair over a power cycle | at most 1.32 V | 1.24 V | 0.08 V | slow | 1.00 to 1.24 V |
+| npn13G2 instances past a card limit | none | 0 | | every corner | |
 | Model agreement, band cancellation | at most 10 %, at least 15 dB | not built | | | |
 
-The path gain at vgain = 0 V stands 0.13 dB above the leakage at slow_hot and 4.7 to 9.6 dB
+The path gain at vgain = 0 V stands 0.20 dB above the leakage at slow_hot and 4.6 to 9.7 dB
 elsewhere, so slow_hot nulls near the end of the vgain range, and the 30 dB control tolerance
 is 4.4 to 6.0 mV in vphase. The port mu sits just above 1 at 100 GHz, where lna_in sees the
 nearly lossless tank MIM. The RTPS loads are still on the kit's default MOS card, whose
-varactor Q is optimistic (design notes). Block rows of the project's own (RTPS range 186 to
-217 degrees, loss at most 5.2 dB, VGA range at least 24.9 dB, vcas settled within 41 ns,
-bias currents flat within 1.6 %) are in `build/signoff/timeslotcanceller/spec/table.md` after a
-run, the crossed corners in `signoff/crossings.toml`, and the open items in `signoff/pending`.
+varactor Q is optimistic; four load designs on the RF card are recorded in the design notes.
+Block rows of the project's own (RTPS range 186 to 217 degrees, loss at most 5.2 dB, VGA range
+at least 24.9 dB, vcas settled within 43 ns, bias currents flat within 3.5 %) are in
+`build/signoff/timeslotcanceller/spec/table.md` after a run, the crossed corners in
+`signoff/crossings.toml`, and the open items in `signoff/pending`. At slow, three points of the
+VGA block bench's vgain sweep reach their operating point only through ngspice's transient
+fallback, which signoff notes; the macro benches converge on their own.
 
 ## Use
 
