@@ -390,15 +390,43 @@ Crossed corners
 
 Mismatch
    ``make mismatch`` (``signoff sim signoff/timeslotcanceller.toml nullsearch --corner typical
-   --samples 100`` and ``--corner slow_hot --samples 30``) gave, on the schematic:
+   --samples 100`` and ``--corner slow_hot --samples 30``) gave, on the schematic with the
+   repaired bias cell and cascodes:
 
    ========  =======  =====================  ===========  =======================
    Corner    Samples  Cancellation           Worst        Path gain margin
    ========  =======  =====================  ===========  =======================
-   typical   100      95.1 to 117.4 dB       sample 38    3.4 to 6.0 dB
-   slow_hot  30       20.7 to 137.3 dB       sample 21    -0.8 to 1.5 dB
+   typical   100      93.9 to 117.4 dB       sample 48    3.3 to 6.7 dB
+   slow_hot  30       17.2 to 107.9 dB       sample 24    -1.3 to 2.1 dB
    ========  =======  =====================  ===========  =======================
 
-   Every sample meets 20 dB, but at slow_hot sample 21 holds it by 0.7 dB: its path at
-   vgain = 0 V is 0.8 dB short of the leakage, so the search stops at the end of the vgain
-   range instead of at a null. This is the margin that the 3 dB aim asks for.
+   Two slow_hot samples miss 20 dB: sample 24 at 17.2 dB and sample 13 at 19.7 dB. In both the
+   path at vgain = 0 V is short of the leakage (by 1.3 and 0.9 dB), so the search stops at the
+   end of the vgain range instead of at a null. Before the bias and cascode repairs the worst
+   sample gave 20.7 dB. The ten samples at typical that CI runs are unaffected, but the
+   slow_hot record fails, and it is listed in ``signoff/pending``. This is the margin that the
+   3 dB aim asks for.
+
+Phase spread over the corners
+   The RTPS phase that the null needs (rtps bench at the null's vphase) spreads from
+   -121.7 degrees at fast_cold to -67.2 degrees at slow_hot, 54.5 degrees, while the RTPS on
+   the RF card sweeps about 60. With each block's phase taken at its corner's null, the
+   duplexer leakage moves by 1.2 degrees and the RTPS's own mismatch by under 4. The rest
+   comes from the two Q1 pairs (14 and 15 degrees of transconductance phase), the VGA cascode
+   (10), the coupler node (8) and the buffer cascode (6). The bias holds the Q1 current nearly
+   flat over temperature, so gm halves from fast_cold to slow_hot, and temperature alone turns
+   the path by 24 degrees at typical process. The MIM corner moves the same way as the HBT
+   corner, so passives cannot compensate.
+
+   Resistive degeneration twice as large, smaller cascodes, a 200 ohm load across the VGA
+   coil and half the VGA input resistance each moved the spread by less than 2 degrees for 1
+   to 2 dB of gain. Inductive degeneration works, because the coil's lag grows with gm. A
+   variant with emitter coils of 40 pH (VGA) and 70 pH (buffer) outside the cells, C9 at 16 pF
+   in both and k = 0.3 cut the spread to 28.6 degrees, lifted the slow_hot gain margin from
+   0.13 to 0.74 dB and the 1 dB point at slow from -11.3 to -9.1 dBm, and kept the added noise
+   at 277 K at fast (nullsearch, compression, noise, on the cells before the bias and cascode
+   repairs). Merged with the repaired cells it met the VGA, buffer, soa, noise, supply and
+   wake-up rows at typical, fast and slow_hot, but at slow one null-search grid lost its
+   operating point after earlier points had converged (the same point converges alone), so
+   it is not in this release. It moves the needed phase 63 degrees ahead, and the RF-card
+   loads must be centred on it.
