@@ -424,9 +424,9 @@ Phase spread over the corners
    variant with emitter coils of 40 pH (VGA) and 70 pH (buffer) outside the cells, C9 at 16 pF
    in both and k = 0.3 cut the spread to 28.6 degrees, lifted the slow_hot gain margin from
    0.13 to 0.74 dB and the 1 dB point at slow from -11.3 to -9.1 dBm, and kept the added noise
-   at 277 K at fast (nullsearch, compression, noise, on the cells before the bias and cascode
-   repairs). Merged with the repaired cells it met the VGA, buffer, soa, noise, supply and
-   wake-up rows at typical, fast and slow_hot, but at slow one null-search grid lost its
+   at 270 K at fast (nullsearch, compression, noise, on the cells before the bias and cascode
+   repairs). Merged with the repaired cells it met the VGA, buffer, soa, noise (277 K at fast),
+   supply and wake-up rows at typical, fast and slow_hot, but at slow one null-search grid lost its
    operating point after earlier points had converged (the same point converges alone), so
    it is not in this release. It moves the needed phase 63 degrees ahead, and the RF-card
    loads must be centred on it.
