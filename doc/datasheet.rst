@@ -34,7 +34,8 @@ Operation
 With en high the PTAT core runs at about 60 uA and feeds flat replica currents of 175 uA
 (VGA) and 198 uA (buffer) and the cascode base vcas. The output mirrors drive their lines
 through thick-oxide cascodes, so no thin-oxide device sees more than 1.25 V at the five
-corners, enabled, disabled or at an edge (soa bench). The VGA carries 3.5 mA and the buffer 4.0 mA, 8.6 mA in all at typical. The VGA input load is 200 ohm, so most of the path gain sits
+corners, enabled, disabled or at an edge (soa bench). The VGA carries 3.5 mA and the buffer
+4.0 mA, 8.6 mA in all at typical. The VGA input load is 200 ohm, so most of the path gain sits
 ahead of the phase shifter and the buffer, whose noise then counts less.
 
 The phase shifter is a lumped coupled-line quadrature coupler with two reflective loads. Each
@@ -47,8 +48,8 @@ With en low the bias cell opens its header and takes every bias line and its thi
 devices to gnd. In the VGA and the buffer an en-driven switch turns the input devices off
 before the cascode bases fall, and a hold network keeps each cascode node up, so that no
 npn13G2 holds the whole supply. Thick-oxide switches open the vgain divider and both tap
-ladders, so the control pins draw only leakage. Supply decoupling (25 pF of MIM, part of it behind 7 ohm to
-damp the bond wire) sits at the two RF supply taps.
+ladders, so the control pins draw only leakage. Supply decoupling (25 pF of MIM, part of it
+behind 7 ohm to damp the bond wire) sits at the two RF supply taps.
 
 Pin currents
 ------------

@@ -241,8 +241,8 @@ Thin-oxide mirror drains at the enable edge
    held near 1.23 V only by the kick pulse on ctat. The output mirrors, MRP and MRC now drive
    thick-oxide cascodes. The output cascodes' gate follows vddsw less a replica of their Vsg
    and the drop across RKT, so the mirrors keep 0.36 to 0.70 V in the macro and the cascodes
-   still have 0.22 V at slow with the replica bases near 1 V. The cascode behind MRP and MRC has its own
-   divider at 0.12 of vddsw, because its gate settles within a nanosecond there, while under
+   still have 0.22 V at slow with the replica bases near 1 V. The cascode behind MRP and MRC
+   has its own divider at 0.12 of vddsw, because its gate settles within a nanosecond there, while under
    the output cascodes' 190 um of gate it took 15 ns and dragged nbias and vcas with it. A
    thick-oxide NMOS with its gate on vddsw keeps MNB's drain below vddsw less a threshold,
    which replaces RCT. The lower drain voltage costs about 4 % of output current, so the
@@ -426,7 +426,7 @@ Phase spread over the corners
    0.13 to 0.74 dB and the 1 dB point at slow from -11.3 to -9.1 dBm, and kept the added noise
    at 270 K at fast (nullsearch, compression, noise, on the cells before the bias and cascode
    repairs). Merged with the repaired cells it met the VGA, buffer, soa, noise (277 K at fast),
-   supply and wake-up rows at typical, fast and slow_hot, but at slow one null-search grid lost its
-   operating point after earlier points had converged (the same point converges alone), so
+   supply and wake-up rows at typical, fast and slow_hot, but at slow one null-search grid lost
+   its operating point after earlier points had converged (the same point converges alone), so
    it is not in this release. It moves the needed phase 63 degrees ahead, and the RF-card
    loads must be centred on it.
