@@ -242,8 +242,9 @@ Thin-oxide mirror drains at the enable edge
    thick-oxide cascodes. The output cascodes' gate follows vddsw less a replica of their Vsg
    and the drop across RKT, so the mirrors keep 0.36 to 0.70 V in the macro and the cascodes
    still have 0.22 V at slow with the replica bases near 1 V. The cascode behind MRP and MRC
-   has its own divider at 0.12 of vddsw, because its gate settles within a nanosecond there, while under
-   the output cascodes' 190 um of gate it took 15 ns and dragged nbias and vcas with it. A
+   has its own divider at 0.12 of vddsw, because its gate settles within a nanosecond there,
+   while under the output cascodes' 190 um of gate it took 15 ns and dragged nbias and vcas
+   with it. A
    thick-oxide NMOS with its gate on vddsw keeps MNB's drain below vddsw less a threshold,
    which replaces RCT. The lower drain voltage costs about 4 % of output current, so the
    output mirrors, MRP and MRC are 3.1 % wider. The outputs now run at 0.94 to 0.97 of the
