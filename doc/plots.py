@@ -44,9 +44,9 @@ def null_map(folder, corner="typical"):
 def wakeup_plot(folder, corner="typical"):
     run = folder / "wakeup" / corner
     time, (wave_in, wave_out) = spice.table(run / "wakeup_edges.txt", 2)
-    centers, gains = tone.gains(time, wave_in, wave_out, 28e9)
+    centers, gains = tone.gains(time, wave_in, wave_out, wakeup.DRIVE)
     time_ref, (ref_in, ref_out) = spice.table(run / "wakeup_reference.txt", 2)
-    reference = wakeup.window_mean(*tone.gains(time_ref, ref_in, ref_out, 28e9),
+    reference = wakeup.window_mean(*tone.gains(time_ref, ref_in, ref_out, wakeup.DRIVE),
                                    wakeup.REFERENCE_START, wakeup.REFERENCE_STOP)
     figure, axes = plt.subplots(figsize=(5.6, 3.0), dpi=110)
     axes.plot(1e9 * centers, np.abs(gains) / abs(reference), linewidth=0.8)
