@@ -61,9 +61,9 @@ Two commands set up and check the design (after the tools below are installed):
     make null      # the main job: null search at the typical corner
     make check     # the tests, then signoff on each configuration in signoff/
 
-`make check` is the test command that CI runs. On 8 cores `.ci/run` took 22.7 minutes on a
-clean clone with an empty HOME (22.0 of them in `make check`) and 131 CPU-minutes in all, which
-a 2-core machine finishes in about 66 minutes. The macro benches that need the null share one
+`make check` is the test command that CI runs. On 8 cores `.ci/run` took 22.7 and 24.8 minutes
+on two clean clones with an empty HOME (22.0 and 24.0 of them in `make check`) and 131 and 140
+CPU-minutes in all, which a 2-core machine finishes in about 70 minutes. The macro benches that need the null share one
 search per corner (`build/nullcache`).
 `make corners` runs the search, wake-up and noise at all five corners without the full
 sign-off, `make sweeps` runs compression, stability and the safe-operating-area bench at every
