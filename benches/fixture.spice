@@ -2,7 +2,7 @@
 .param tone_amp = {sqrt(8*50*1e-3*pwr(10, tone_dbm/10))}
 .param pa_amp = {tone_amp*pwr(10, pa_gain_db/20)}
 
-vtone tone_src 0 dc 0 ac {tone_amp*tone_ac} sin(0 {tone_amp*tone_sin} 28e9)
+vtone tone_src 0 dc 0 ac {tone_amp*tone_ac}
 rtone tone_src tx_in 50
 rpa_input tx_out 0 50
 

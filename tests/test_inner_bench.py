@@ -15,7 +15,7 @@ def tank_rms(tmp_path, conductance, capacitance="15.8f"):
                       "wrdata tank.txt v(n)", ".endc", ".end"])
     spice.run(text + body + "\n", tmp_path, "tank")
     time, (wave,) = spice.table(tmp_path / "tank.txt", 1)
-    return inner.detrended_rms(time, wave, *stability.WINDOW)
+    return inner.projected_rms(time, wave, *stability.WINDOW, stability.PROJECT)
 
 
 def test_growing_loop_fails_the_bench(tmp_path):

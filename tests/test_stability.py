@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from timeslotcanceller import stability
+from timeslotcanceller import inner, stability
 from timeslotcanceller.spice import SimulationError
 
 FREQUENCY = np.array([1e9, 28e9, 100e9])
@@ -52,7 +52,7 @@ def test_worst_inner_rms_in_either_order(quiet_first):
     quiet = [np.zeros_like(time) for _ in stability.INNER_NODES]
     loud = [np.zeros_like(time) for _ in stability.INNER_NODES]
     loud[1] = 1e-3 * np.sin(2 * np.pi * 30e9 * time)
-    runs = [(time, quiet, stability.WINDOW), (time, loud, stability.EDGE_WINDOW)]
+    runs = [(time, quiet, (*stability.WINDOW, stability.PROJECT)), (time, loud, (*stability.EDGE_WINDOW, 102e-9))]
     runs = runs if quiet_first else runs[::-1]
     worst = stability.worst_rms(runs)
     name = list(stability.INNER_NODES)[1]
@@ -63,4 +63,18 @@ def test_worst_inner_rms_in_either_order(quiet_first):
 def test_inner_run_missing_a_net_fails():
     time = np.linspace(0, 100e-9, 1001)
     with pytest.raises(SimulationError):
-        stability.worst_rms([(time, [np.zeros_like(time)], stability.WINDOW)])
+        stability.worst_rms([(time, [np.zeros_like(time)], (*stability.WINDOW, stability.PROJECT))])
+
+
+def test_slowly_growing_mode_is_carried_to_the_long_window():
+    time = np.linspace(0, 31e-9, 200001)
+    growing = 20e-6 * np.exp((time - 10e-9) / 20e-9) * np.sin(2 * np.pi * 28e9 * time)
+    assert inner.detrended_rms(time, growing, *stability.WINDOW) < 100e-6
+    assert inner.projected_rms(time, growing, *stability.WINDOW, stability.PROJECT) > 100e-6
+
+
+def test_decaying_mode_keeps_its_window_rms():
+    time = np.linspace(0, 31e-9, 200001)
+    decaying = 10e-6 * np.exp(-(time - 10e-9) / 25e-9) * np.sin(2 * np.pi * 28e9 * time)
+    assert inner.projected_rms(time, decaying, *stability.WINDOW, stability.PROJECT) == \
+        pytest.approx(inner.detrended_rms(time, decaying, *stability.WINDOW))

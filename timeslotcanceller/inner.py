@@ -25,6 +25,23 @@ def detrended_rms(time, wave, start, stop):
     return float(np.sqrt(np.mean(residual ** 2)))
 
 
+def projected_rms(time, wave, start, stop, until):
+    """Detrended RMS over [start, stop], or more where the second half grew over the first.
+
+    A growing mode is carried on at the growth of the two halves until the time until, so
+    that a short window judges it as a longer one would have.
+    """
+    whole = detrended_rms(time, wave, start, stop)
+    if until <= stop:
+        return whole
+    middle = (start + stop) / 2
+    first = detrended_rms(time, wave, start, middle)
+    second = detrended_rms(time, wave, middle, stop)
+    if first <= 0 or second <= first:
+        return whole
+    return max(whole, second * (second / first) ** ((until - stop) / (stop - middle)))
+
+
 def main():
     import argparse
     import sys

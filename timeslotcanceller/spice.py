@@ -164,7 +164,7 @@ def rail(supply="{vdd}"):
     ])
 
 
-def setup(gain, phase, tone_ac=0, tone_sin=0, pa_ac=0, supply="{vdd}"):
+def setup(gain, phase, tone_ac=0, pa_ac=0, supply="{vdd}"):
     """Supply and the fixture's parameters for one control point and source set-up."""
     return (rail(supply) + f"\n.param vgain_v={gain:.7f} vphase_v={phase:.7f} "
-            f"tone_ac={tone_ac} tone_sin={tone_sin} pa_ac={pa_ac}")
+            f"tone_ac={tone_ac} pa_ac={pa_ac}")

@@ -37,9 +37,10 @@ INNER_NODES = {
     "lna_in": "v(lna_in)",
 }
 # RF loops: enabled from the start and kicked at once, judged 10 to 30 ns after the kick.
-# The kick leaves about 300 uV on vga_out and the buffer collector, so a mode passes only if it
-# decays by 3x within 10 ns, which is stricter than a later window.
-KICK, WINDOW = 0.5e-9, (10.5e-9, 30.5e-9)
+# The kick leaves about 300 uV on vga_out and the buffer collector, so a decaying mode must fall
+# by 3x within 10 ns. A mode that grows from the first half of the window to the second is
+# carried on at that growth to 70 ns after the kick, as far as the longer run reached.
+KICK, WINDOW, PROJECT = 0.5e-9, (10.5e-9, 30.5e-9), 70.5e-9
 
 # Trapezoidal at a 2 ps cap. Trapezoidal integration keeps the amplitude of a mode that it
 # samples five times a period (100 GHz), while a 0.1 ns cap damps a 40 GHz growing mode until
@@ -131,7 +132,8 @@ def inner_rms(env, points):
     Every control point is kicked while enabled; the first point also gets an enable edge.
     """
     runs = []
-    cases = [(point, False, WINDOW) for point in points] + [(points[0], True, EDGE_WINDOW)]
+    cases = [(point, False, (*WINDOW, PROJECT)) for point in points]
+    cases += [(points[0], True, (*EDGE_WINDOW, EDGE_WINDOW[1]))]
     for index, ((gain, phase), edge, window) in enumerate(cases):
         name = f"inner_{'edge' if edge else index}"
         text = spice.deck(f"inner stability {name}", env, _inner_body(env["vdd"], gain, phase, f"{name}.txt", edge))
@@ -141,13 +143,13 @@ def inner_rms(env, points):
 
 
 def worst_rms(runs):
-    """Per inner net, the largest detrended RMS over all runs of (time, waves, window)."""
+    """Per inner net, the largest projected RMS over runs of (time, waves, (start, stop, until))."""
     worst = {}
     for time, waves, window in runs:
         if len(waves) != len(INNER_NODES):
             raise SimulationError("an inner stability run lacks a net")
         for name, wave in zip(INNER_NODES, waves):
-            worst[name] = max(worst.get(name, 0.0), inner.detrended_rms(time, wave, *window))
+            worst[name] = max(worst.get(name, 0.0), inner.projected_rms(time, wave, *window))
     return worst
 
 
