@@ -353,8 +353,11 @@ Wake-up and inner-stability run time
    The kicked runs were first judged 30 to 70 ns after the kick. The kick leaves about 300 uV
    on vga_out and the buffer collector, decaying with a time constant near 1.3 ns, and every
    kicked run at typical was below 0.3 uV from 10 ns on. They are now judged 10 to 30 ns after
-   the kick, so a mode passes only if it decays three times faster than before, and a corner
-   takes about 5 CPU-minutes instead of 9.
+   the kick, so a decaying mode passes only if it decays three times faster than before, and
+   a corner takes about 5 CPU-minutes instead of 9. A slowly growing mode that the kick
+   excites weakly could stay below 100 uV until 30 ns and pass 70 ns, so where the second
+   half of the window holds more than the first, the RMS is carried on at that growth to
+   70 ns after the kick (unit tests on a growing and a decaying tone).
 
 Compression at a loose tolerance
    The same reltol of 1e-3 in the compression staircase read the small-signal gain 2 dB low
