@@ -61,9 +61,9 @@ Two commands set up and check the design (after the tools below are installed):
     make null      # the main job: null search at the typical corner
     make check     # the tests, then signoff on each configuration in signoff/
 
-`make check` is the test command that CI runs. On 8 cores `.ci/run` took 22.7 and 24.8 minutes
-on two clean clones with an empty HOME (22.0 and 24.0 of them in `make check`) and 131 and 140
-CPU-minutes in all, which a 2-core machine finishes in about 70 minutes. The macro benches that need the null share one
+`make check` is the test command that CI runs. On 8 cores `.ci/run` took 22.7, 24.8 and 20.4
+minutes on three clean clones with an empty HOME (22.0, 24.0 and 19.9 of them in `make check`)
+and 131, 140 and 120 CPU-minutes in all, which a 2-core machine finishes in about 70 minutes. The macro benches that need the null share one
 search per corner (`build/nullcache`).
 `make corners` runs the search, wake-up and noise at all five corners without the full
 sign-off, `make sweeps` runs compression, stability and the safe-operating-area bench at every
