@@ -1,6 +1,8 @@
 Injection buffer block bench at 28 GHz
+.include spice/passives.spice
 
-xbuf in out ibias vcas vdd 0 inj_buffer
+xbuf in out ibias vcas vdd 0 emitter return inj_buffer
+xemitter emitter return 0 coil l=70p
 
 vsupply vdd 0 {vdd}
 
@@ -35,8 +37,8 @@ op
 let const.iq = (@q.xbuf.xq1a.qnpn13g2[ic] + @q.xbuf.xq1b.qnpn13g2[ic]) * 1000
 let ie_a = @q.xbuf.xq1a.qnpn13g2[ic] + @q.xbuf.xq1a.qnpn13g2[ib]
 let ie_b = @q.xbuf.xq1b.qnpn13g2[ic] + @q.xbuf.xq1b.qnpn13g2[ib]
-let const.re_a = (v(xbuf.emit1a) - v(xbuf.emit_dc)) / ie_a
-let const.re_b = (v(xbuf.emit1b) - v(xbuf.emit_dc)) / ie_b
+let const.re_a = (v(xbuf.emit1a) - v(emitter)) / ie_a
+let const.re_b = (v(xbuf.emit1b) - v(emitter)) / ie_b
 destroy all
 
 foreach freq 27.5e9 28e9 28.5e9
@@ -48,8 +50,8 @@ foreach freq 27.5e9 28e9 28.5e9
   if $freq = 28e9
     let const.gm = mag(i(vsense)) / mag(v(in)) * 1000
     * Q1 signal current at -21 dBm available (56.4 mV emf) over its bias
-    let ia = mag(v(xbuf.emit1a) - v(xbuf.emit_dc)) / const.re_a
-    let ib = mag(v(xbuf.emit1b) - v(xbuf.emit_dc)) / const.re_b
+    let ia = mag(v(xbuf.emit1a) - v(emitter)) / const.re_a
+    let ib = mag(v(xbuf.emit1b) - v(emitter)) / const.re_b
     let const.swing = 0.0564 * (ia + ib) / (const.iq / 1000)
   end
   destroy all

@@ -1,6 +1,8 @@
 VGA block bench at 28 GHz
+.include spice/passives.spice
 
-xvga in out vgain en ibias vcas vdd 0 vga
+xvga in out vgain en ibias vcas vdd 0 emitter return vga
+xemitter emitter return 0 coil l=40p
 
 vsupply vdd 0 {vdd}
 
@@ -54,8 +56,8 @@ op
 let const.iq1 = (@q.xvga.xq1a.qnpn13g2[ic] + @q.xvga.xq1b.qnpn13g2[ic]) * 1000
 let ie_a = @q.xvga.xq1a.qnpn13g2[ic] + @q.xvga.xq1a.qnpn13g2[ib]
 let ie_b = @q.xvga.xq1b.qnpn13g2[ic] + @q.xvga.xq1b.qnpn13g2[ib]
-let ra = (v(xvga.emit1a) - v(xvga.emit_dc)) / ie_a
-let rb = (v(xvga.emit1b) - v(xvga.emit_dc)) / ie_b
+let ra = (v(xvga.emit1a) - v(emitter)) / ie_a
+let rb = (v(xvga.emit1b) - v(emitter)) / ie_b
 let const.re_a = ra
 let const.re_b = rb
 destroy all
@@ -76,8 +78,8 @@ while k < steps
   end
   if k = 0
     * Q1 signal current at -18 dBm available (79.6 mV emf) over its bias
-    let ia = mag(v(xvga.emit1a) - v(xvga.emit_dc)) / const.re_a
-    let ib = mag(v(xvga.emit1b) - v(xvga.emit_dc)) / const.re_b
+    let ia = mag(v(xvga.emit1a) - v(emitter)) / const.re_a
+    let ib = mag(v(xvga.emit1b) - v(emitter)) / const.re_b
     let const.swing = 0.0796 * (ia + ib) / (const.iq1 / 1000)
   end
   destroy all

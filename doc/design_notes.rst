@@ -310,3 +310,39 @@ Mismatch
    Every sample meets 20 dB, but at slow_hot sample 21 holds it by 0.7 dB: its path at
    vgain = 0 V is 0.8 dB short of the leakage, so the search stops at the end of the vgain
    range instead of at a null. This is the margin that the 3 dB aim asks for.
+
+Phase spread over the corners
+   The RTPS transmission phase that the null needs (rtps bench at the null's vphase) spread
+   from -121.7 degrees at fast_cold to -67.2 degrees at slow_hot, 54.5 degrees, while the RTPS
+   on the RF card sweeps about 60. The duplexer leakage moves by 1.2 degrees and the RTPS's
+   mismatch by under 4. The rest came from the two Q1 pairs (14 and 15 degrees of
+   transconductance phase), the VGA cascode (10), the coupler node (8) and the buffer cascode
+   (6). Over process the HBT's junction capacitances, emitter and base resistance and transit
+   time each add 0.4 to 2.3 degrees a stage, and the MIM corner about 5 degrees in all. The
+   bias holds the Q1 current nearly flat over temperature, so gm halves from fast_cold to
+   slow_hot, and temperature alone, -40 to 85 C at typical process and fixed controls, turns
+   the path by 24 degrees.
+   Resistive degeneration twice as large, smaller cascodes, a 200 ohm load across the VGA
+   coil and half the VGA input resistance each moved the spread by less than 2 degrees for
+   1 to 2 dB of gain. Inductive degeneration works because its lag grows with gm: the Q1
+   pairs now return through emitter coils, 40 pH in the VGA and 70 pH in the buffer, and C9
+   grew to 16 pF, since a capacitive emitter widens the spread (half of C9 gave 6 degrees
+   more). The coils cost 2.9 dB of path gain at slow_hot, 5.1 dB at typical and 7.5 dB at
+   fast_cold, and the injection coupling went from k = 0.2 to 0.3 to win back 3.5 dB of it
+   (nullsearch and noise, from the schematic):
+
+   =================  ==============  ================  =============  ===============
+   Corner             S21 needed      Gain margin       Added noise    Cancellation
+   =================  ==============  ================  =============  ===============
+   typical            -35.5 deg       3.2 dB            211 K          105.0 dB
+   slow               -32.0 deg       3.9 dB            160 K          97.1 dB
+   fast               -41.1 deg       2.6 dB            270 K          104.6 dB
+   slow_hot           -15.7 deg       0.7 dB            200 K          110.1 dB
+   fast_cold          -44.3 deg       5.6 dB            204 K          129.5 dB
+   =================  ==============  ================  =============  ===============
+
+   The spread is now 28.6 degrees, the gain margin spreads over 4.9 dB instead of 9.5 and
+   noise at fast stays at 270 K, because the buffer coil takes most gain at fast, where gm is
+   highest. The needed phase now sits 63 degrees ahead of where it was, and the RF-card RTPS
+   loads must centre on it. Most of the remainder is in the VGA, 21 degrees with a matched
+   RTPS, where the coupler node and the cascode are untouched.

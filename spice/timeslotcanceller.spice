@@ -10,11 +10,11 @@ xline_out tx_out gnd cap_cmim w=5u l=5u
 .ends coupler
 
 * Injection transformer: the primary carries the buffer current from vdd, the secondary is a
-* parallel tank at lna_in (1.1 nH, Q = 12, about 2.3 kohm) that passes about 0.1 of it.
+* parallel tank at lna_in (1.1 nH, Q = 12, about 2.3 kohm) that passes about 0.15 of it.
 * The secondary is wound so that the antiphase point of the duplexer leakage falls near the
 * middle of the RTPS range at every corner.
 .subckt injection collector supply lna_in gnd
-xwinding supply collector gnd lna_in gnd xfmr lp=225p ls=1.1n k=0.2
+xwinding supply collector gnd lna_in gnd xfmr lp=225p ls=1.1n k=0.3
 xtank lna_in gnd cap_cmim w=3.9u l=3.9u
 .ends injection
 
@@ -23,11 +23,15 @@ xbias en vdd gnd ivga ibuf vcas bias
 
 xcoupler tx_in tx_out sample gnd coupler
 xmatch sample vga_in cap_cmim w=12.8u l=12.8u
-xvga vga_in vga_out vgain en ivga vcas vdd gnd vga
+* Each Q1 pair returns through an emitter coil. Its lag grows with gm, so it offsets the
+* corner drift of the HBT phase and halves the phase spread the RTPS must cover.
+xvga vga_in vga_out vgain en ivga vcas vdd gnd vga_emitter vga_return vga
+xemitter_vga vga_emitter vga_return gnd coil l=40p
 xload vdd vga_out gnd coil l=700p
 
 xrtps vga_out buffer_in vphase en gnd rtps
-xbuffer buffer_in buffer_out ibuf vcas vdd gnd inj_buffer
+xbuffer buffer_in buffer_out ibuf vcas vdd gnd buffer_emitter buffer_return inj_buffer
+xemitter_buffer buffer_emitter buffer_return gnd coil l=70p
 xinjection buffer_out vdd lna_in gnd injection
 
 * Supply decoupling

@@ -84,12 +84,11 @@ N 180 220 180 250 {lab=emit_dc}
 N -20 250 40 250 {lab=emit_dc}
 N 40 250 120 250 {lab=emit_dc}
 N 120 250 180 250 {lab=emit_dc}
-N 40 250 40 280 {lab=emit_dc}
 C {sg13g2_pr/rppd.sym} 40 310 0 0 {name=R9 w=1.200e-05 l=7.003e-07 model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 120 250 120 280 {lab=emit_dc}
-C {sg13g2_pr/cap_cmim.sym} 120 310 0 0 {name=C9 model=cap_cmim w=5.159e-05 l=5.159e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 310 0 0 {name=C9 model=cap_cmim w=1.0318e-04 l=1.0318e-04 m=1 spiceprefix=X}
 T {R9 holds Q1 to the replica across the density step;} 160 300 0 0 0.15 0.15 {}
-T {C9 keeps it out of the gain} 160 320 0 0 0.15 0.15 {}
+T {C9 keeps it out of the gain;} 160 320 0 0 0.15 0.15 {}
+T {16 pF, as a capacitive emitter adds corner phase spread} 160 340 0 0 0.15 0.15 {}
 N 40 340 40 400 {lab=gnd}
 N 120 340 120 400 {lab=gnd}
 N -620 400 -560 400 {lab=gnd}
@@ -122,5 +121,13 @@ C {devices/lab_pin.sym} 80 -100 0 1 {name=l15 lab=base1}
 C {devices/lab_pin.sym} 300 -20 0 1 {name=l16 lab=casc}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l17 lab=emit1a}
 C {devices/lab_pin.sym} 180 160 0 1 {name=l18 lab=emit1b}
-C {devices/lab_pin.sym} 40 250 0 0 {name=l19 lab=emit_dc}
 C {devices/lab_pin.sym} 340 -50 0 1 {name=l20 lab=base_cas}
+N 40 280 40 270 {}
+N 40 270 120 270 {}
+N 120 270 120 280 {}
+N 120 270 240 270 {}
+N 180 250 240 250 {}
+C {devices/iopin.sym} 240 250 0 0 {name=p7 lab=emit_dc}
+C {devices/iopin.sym} 240 270 0 0 {name=p8 lab=emit_return}
+T {emitter coil outside the cell: inductive degeneration} 460 250 0 0 0.15 0.15 {}
+T {offsets the corner drift of the Q1 phase} 460 270 0 0 0.15 0.15 {}

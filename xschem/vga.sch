@@ -56,12 +56,9 @@ N -160 120 -160 160 {}
 N 20 120 20 160 {}
 N -160 160 -70 160 {}
 N -70 160 20 160 {}
-N 20 160 120 160 {}
 C {sg13g2_pr/rppd.sym} -70 220 0 0 {name=R15 w=1.360e-05 l=5.287e-07 model=rppd body=gnd spiceprefix=X b=0 m=1}
-N -70 160 -70 190 {}
 N -70 250 -70 320 {}
-C {sg13g2_pr/cap_cmim.sym} 120 220 0 0 {name=C9 model=cap_cmim w=5.159e-05 l=5.159e-05 m=1 spiceprefix=X}
-N 120 160 120 190 {}
+C {sg13g2_pr/cap_cmim.sym} 120 220 0 0 {name=C9 model=cap_cmim w=1.0318e-04 l=1.0318e-04 m=1 spiceprefix=X}
 N 120 250 120 320 {}
 N -160 -30 -160 -120 {}
 N 20 -30 20 -120 {}
@@ -358,7 +355,6 @@ C {devices/lab_wire.sym} -300 0 0 0 {name=l70 sig_type=std_logic lab=base1}
 C {devices/lab_wire.sym} -360 -120 0 0 {name=l71 sig_type=std_logic lab=feed}
 C {devices/lab_wire.sym} -160 60 0 0 {name=l72 sig_type=std_logic lab=emit1a}
 C {devices/lab_wire.sym} 20 60 0 0 {name=l73 sig_type=std_logic lab=emit1b}
-C {devices/lab_wire.sym} -70 160 0 0 {name=l74 sig_type=std_logic lab=emit_dc}
 C {devices/lab_wire.sym} 200 -120 0 0 {name=l75 sig_type=std_logic lab=casc}
 C {devices/lab_wire.sym} -280 630 0 0 {name=l76 sig_type=std_logic lab=pgate}
 C {devices/lab_wire.sym} -120 670 0 0 {name=l77 sig_type=std_logic lab=tail}
@@ -383,6 +379,7 @@ T {R6, R7 9.5 ohm: light RF degeneration. More costs VGA gain,} -260 280 0 0 0.1
 T {and every dB lost adds a dB to the later stages' noise.} -260 300 0 0 0.15 0.15 {}
 T {R15 tops the DC drop up to 70 mV, so Q1 tracks the replica} 160 280 0 0 0.15 0.15 {}
 T {across the density step. C9 keeps R15 out of the gain.} 160 300 0 0 0.15 0.15 {}
+T {C9 16 pF: a capacitive emitter adds corner phase spread} 160 320 0 0 0.15 0.15 {}
 T {Nx=10: low re keeps the range at 85 C} 360 -200 0 0 0.15 0.15 {}
 T {and lifts casc for Q1} 360 -180 0 0 0.15 0.15 {}
 T {R8, C3 and R9, C4: matched base RC,} -300 -500 0 0 0.15 0.15 {}
@@ -418,3 +415,12 @@ T {M15 on vcas: no leakage into M16} 880 1060 0 0 0.15 0.15 {}
 T {with the bias off} 880 1080 0 0 0.15 0.15 {}
 T {M16, M17 thick oxide: M17 sees vdd against a grounded} 980 720 0 0 0.15 0.15 {}
 T {vcas. 20u for headroom at 1.62 V, -40 C.} 980 740 0 0 0.15 0.15 {}
+N -70 190 -70 180 {}
+N -70 180 120 180 {}
+N 120 180 120 190 {}
+N 120 180 200 180 {}
+N 20 160 200 160 {}
+C {devices/iopin.sym} 200 160 0 0 {name=p9 lab=emit_dc}
+C {devices/iopin.sym} 200 180 0 0 {name=p10 lab=emit_return}
+T {Emitter coil outside the cell, from emit_dc to emit_return:} 240 200 0 0 0.15 0.15 {}
+T {inductive degeneration offsets the corner drift of the Q1 phase} 240 220 0 0 0.15 0.15 {}
