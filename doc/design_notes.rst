@@ -341,9 +341,9 @@ Phase spread over the corners
    fast_cold          -44.3 deg       5.6 dB            204 K          129.5 dB
    =================  ==============  ================  =============  ===============
 
-   The spread is now 28.6 degrees, the gain margin spreads over 4.9 dB instead of 9.5 and
-   noise at fast stays at 270 K, because the buffer coil takes most gain at fast, where gm is
+   The spread is now 28.6 degrees, the gain margin spreads over 4.9 dB instead of 9.5 and noise
+   at fast stays at 270 K, because the buffer coil takes most gain at fast, where gm is
    highest. The coils also linearize the two stages: the 1 dB compression point at slow rose
-   from -11.3 to -9.1 dBm (compression). The needed phase now sits 63 degrees ahead of where it was, and the RF-card RTPS
-   loads must centre on it. Most of the remainder is in the VGA, 21 degrees with a matched
-   RTPS, where the coupler node and the cascode are untouched.
+   from -11.3 to -9.1 dBm (compression). The needed phase now sits 63 degrees ahead of where it
+   was, and the RF-card RTPS loads must centre on it. Most of the remainder is in the VGA, 21
+   degrees with a matched RTPS, where the coupler node and the cascode are untouched.
