@@ -333,8 +333,9 @@ Gain spread against noise
    it back, the margin was 1.3 to 8.4 dB and the added noise 420 to 639 K (noise, all
    corners), because the RTPS and buffer noise grows with k while the VGA output signal
    shrinks. Most of the remaining spread is the HBT's fT and base resistance over process and
-   temperature, which degeneration does not touch. The first cut's gains and k = 0.2 were
-   kept, which leaves the 3 dB margin aim unmet.
+   temperature, which resistive degeneration does not touch. The first cut's gains and
+   k = 0.2 were kept then. Emitter coils later narrowed the spread (Phase spread over the
+   corners), but the 3 dB margin aim is still unmet at slow_hot.
 
 Supply bench columns
    wrdata read "-i(vsupply) -i(vgain)" as one difference, so the file held four columns less
