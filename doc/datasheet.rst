@@ -34,8 +34,15 @@ Operation
 With en high the PTAT core runs at about 60 uA and feeds flat replica currents of 175 uA
 (VGA) and 198 uA (buffer) and the cascode base vcas. The output mirrors drive their lines
 through thick-oxide cascodes, so no thin-oxide device sees more than 1.25 V at the five
-corners, enabled, disabled or at an edge (soa bench). The VGA carries 3.5 mA and the buffer 4.0 mA, 8.6 mA in all at typical. The VGA input load is 200 ohm, so most of the path gain sits
+corners, enabled, disabled or at an edge (soa bench). The VGA carries 3.5 mA and the buffer
+4.0 mA, 8.6 mA in all at typical. The VGA input load is 200 ohm, so most of the path gain sits
 ahead of the phase shifter and the buffer, whose noise then counts less.
+
+Both input pairs return through an emitter coil (40 pH in the VGA, 70 pH in the buffer)
+outside the cells, at the ports emit_dc and emit_return. The coil's lag grows with gm, so it
+offsets the phase drift of the transistors over process and temperature: the phase that the
+null asks of the phase shifter spreads over about 29 degrees of the corners instead of 55.
+The injection transformer couples with k = 0.3.
 
 The phase shifter is a lumped coupled-line quadrature coupler with two reflective loads. Each
 load is a short series coil, a MIM and a shunt coil that resonates the varactor bank, which
