@@ -38,6 +38,12 @@ corners, enabled, disabled or at an edge (soa bench). The VGA carries 3.5 mA and
 4.0 mA, 8.6 mA in all at typical. The VGA input load is 200 ohm, so most of the path gain sits
 ahead of the phase shifter and the buffer, whose noise then counts less.
 
+Both input pairs return through an emitter coil (40 pH in the VGA, 70 pH in the buffer)
+outside the cells, at the ports emit_dc and emit_return. The coil's lag grows with gm, so it
+offsets the phase drift of the transistors over process and temperature: the phase that the
+null asks of the phase shifter spreads over about 29 degrees of the corners instead of 55.
+The injection transformer couples with k = 0.3.
+
 The phase shifter is a lumped coupled-line quadrature coupler with two reflective loads. Each
 load is a short series coil, a MIM and a shunt coil that resonates the varactor bank, which
 lets each load sweep more than 200 degrees. Three varactor groups per load sit on taps of an
