@@ -30,7 +30,8 @@ rsig src in 50
 lload out vdd 450p
 rload out vdd 50
 
-.options method=gear reltol=1e-4
+* straight to gmin stepping: the plain Newton start fails on every point of this cell
+.options method=gear reltol=1e-4 noopiter
 
 .control
 set noaskquit

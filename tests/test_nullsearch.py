@@ -171,3 +171,10 @@ def test_bench_without_signoff_environment_exits_non_zero(monkeypatch, capsys, m
         monkeypatch.delenv(name, raising=False)
     assert importlib.import_module(f"timeslotcanceller.{module}").main() == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_record_of_another_point_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", fake_run("@pt 0.7 0.6 1e-3 2e-3 20.0 1.8\n"))
+    env = {"header": tmp_path, "netlist": tmp_path, "folder": tmp_path, "vdd": 1.8}
+    with pytest.raises(spice.SimulationError, match="does not belong"):
+        nullsearch.evaluate(env, [(0.6, 0.6)], "test")

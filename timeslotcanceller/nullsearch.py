@@ -54,6 +54,9 @@ def evaluate(env, points, name, enabled=None):
     rows = spice.records(output, "pt", 6)
     if len(rows) != len(points):
         raise spice.SimulationError(f"{name}: {len(rows)} of {len(points)} points were read")
+    for row, point in zip(rows, points):
+        if abs(row[0] - point[0]) > 1e-6 or abs(row[1] - point[1]) > 1e-6:
+            raise spice.SimulationError(f"{name}: a record does not belong to its point {point}")
     for gain, phase, _, _, core, level in rows:
         if level > 0 and core < CORE_MIN_UA:
             raise spice.SimulationError(

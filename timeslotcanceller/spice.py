@@ -47,7 +47,10 @@ def deck(title, env, body, fixture=True):
         lines.append(f".include {ROOT / FIXTURE}")
     # At the default pivot threshold one null-search point at slow failed its operating
     # point through every gmin and source step; 1e-2 pivots on larger entries.
-    lines.append(".options pivrel=1e-2")
+    # The plain Newton start never converges on this circuit, and at slow it can drive a
+    # HICUM self-heating node to NaN, which then fails every gmin and source step as well.
+    # noopiter goes straight to gmin stepping, which reaches the same solution.
+    lines.append(".options pivrel=1e-2 noopiter")
     lines.append(body.strip())
     lines.append(".end")
     return "\n".join(lines) + "\n"
