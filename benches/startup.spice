@@ -52,10 +52,11 @@ set core_en_ua = $&core_en_ua
 
 * slow ramp, checked 2 us after the supply is up; the run goes past 12 us so that the
 * measure point is never the last time point, which rounding can put just short of it
-* The step is held to 10 ns because the core wakes within a few ns and, with 20 ns,
-* the solver lost the ibuf load transistor at that edge (ss, 85 C).
+* The step is held to 5 ns because the core wakes within a few ns, and with 10 ns the
+* solver lost the ibuf load transistor at that edge at ss, 85 C (its self-heating node went
+* to NaN) once the macros carried emitter coils.
 save @q.xslow.xq1.qnpn13g2[ic]
-tran 5n 12.2u 0 10n uic
+tran 5n 12.2u 0 5n uic
 meas tran core_slow find @q.xslow.xq1.qnpn13g2[ic] at=12u
 let core_slow_ua = core_slow*1e6
 let core_ua = min($core_ramp_ua, min($core_en_ua, core_slow_ua))
