@@ -270,7 +270,10 @@ Start-up bench from rest
    A supply ramp from rest started the core by leakage alone once the gate lines started at
    gnd, so the planted fault was no longer caught. The bench now also ramps the cell alone
    over 10 us, where the slow corner catches it. Its slow-ramp run stopped with timestep too
-   small at the core's wake edge until its step was limited to 10 ns.
+   small at the core's wake edge until its step was limited to 10 ns. With the emitter coils in
+   the two macros of the same deck, the run with the fault planted stopped the same way at
+   slow_hot, where the self-heating node of the ibuf load transistor went to NaN, so the step
+   is now limited to 5 ns (13 s more a corner).
 
 VGA control interface in power-down
    When the bias stops, the PMOS mirror drains of the interface fell to 0 V and M15's drain
@@ -335,8 +338,19 @@ Gain spread against noise
    corners), because the RTPS and buffer noise grows with k while the VGA output signal
    shrinks. Most of the remaining spread is the HBT's fT and base resistance over process and
    temperature, which resistive degeneration does not touch. The first cut's gains and
-   k = 0.2 were kept then. Emitter coils later narrowed the spread (Phase spread over the
-   corners), but the 3 dB margin aim is still unmet at slow_hot.
+   k = 0.2 were kept then. Emitter coils later narrowed the spread to 0.78 to 5.7 dB (Phase
+   spread over the corners), but the 3 dB margin aim is still unmet at slow_hot and fast.
+
+Operating point at slow with the emitter coils
+   With the emitter coils in place one local grid of the null search at slow stopped after
+   dynamic gmin, true gmin and source stepping had failed, and ngspice's transient fallback
+   returned NaN at lna_in. The point failed in the same way as the first point of a fresh run. ngspice first tries a plain Newton solve from zero, which never converges on
+   this circuit (every point of every corner went on to gmin stepping), and at that point its
+   iterates drove a HICUM self-heating node to NaN, which no later step could recover from.
+   The decks now set ``noopiter`` and go straight to gmin stepping. The point then converges,
+   every point of a 49-point grid at slow gives the same residual to the printed digit, and
+   the grid runs 20 % faster. The VGA bench at slow, which reached three of its sweep points
+   only through the transient fallback, now needs it for one.
 
 Supply bench columns
    wrdata read "-i(vsupply) -i(vgain)" as one difference, so the file held four columns less
@@ -429,22 +443,25 @@ Phase spread over the corners
    pairs now return through emitter coils, 40 pH in the VGA and 70 pH in the buffer, and C9
    grew to 16 pF, since a capacitive emitter widens the spread (half of C9 gave 6 degrees
    more). The coils cost 2.9 dB of path gain at slow_hot, 5.1 dB at typical and 7.5 dB at
-   fast_cold, and the injection coupling went from k = 0.2 to 0.3 to win back 3.5 dB of it
-   (nullsearch and noise, from the schematic):
+   fast_cold, and the injection coupling went from k = 0.2 to 0.3 to win back 3.5 dB of it.
+   On the repaired cells (nullsearch and noise from the run of the whole configuration, the
+   RTPS phase from the rtps bench's deck at the null's vphase, all from the schematic):
 
    =================  ==============  ================  =============  ===============
    Corner             S21 needed      Gain margin       Added noise    Cancellation
    =================  ==============  ================  =============  ===============
-   typical            -35.5 deg       3.2 dB            211 K          105.0 dB
-   slow               -32.0 deg       3.9 dB            160 K          97.1 dB
-   fast               -41.1 deg       2.6 dB            270 K          104.6 dB
-   slow_hot           -15.7 deg       0.7 dB            200 K          110.1 dB
-   fast_cold          -44.3 deg       5.6 dB            204 K          129.5 dB
+   typical            -35.9 deg       3.28 dB           214 K          108.5 dB
+   slow               -31.5 deg       3.79 dB           158 K          105.9 dB
+   fast               -42.2 deg       2.79 dB           277 K          105.9 dB
+   slow_hot           -16.7 deg       0.78 dB           202 K          120.7 dB
+   fast_cold          -44.0 deg       5.68 dB           205 K          99.7 dB
    =================  ==============  ================  =============  ===============
 
-   The spread is now 28.6 degrees, the gain margin spreads over 4.9 dB instead of 9.5 and noise
-   at fast stays at 270 K, because the buffer coil takes most gain at fast, where gm is
+   The spread is now 27.3 degrees, the gain margin spreads over 4.9 dB instead of 9.5 and noise
+   at fast stays at 277 K, because the buffer coil takes most gain at fast, where gm is
    highest. The coils also linearize the two stages: the 1 dB compression point at slow rose
-   from -11.3 to -9.1 dBm (compression). The needed phase now sits 63 degrees ahead of where it
-   was, and the RF-card RTPS loads must centre on it. Most of the remainder is in the VGA, 21
-   degrees with a matched RTPS, where the coupler node and the cascode are untouched.
+   from -11.6 to -9.3 dBm on the repaired cells (compression), and the buffer match at slow_hot
+   from -9.7 to -11.4 dB, which meets buffer_match at every corner. The needed phase now sits
+   63 degrees ahead of where it was, and the RF-card RTPS loads must centre on it. Most of the
+   remainder is in the VGA, 21 degrees with a matched RTPS, where the coupler node and the
+   cascode are untouched.

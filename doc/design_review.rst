@@ -168,10 +168,11 @@ is listed in ``signoff/pending``.
      - Open. Four load designs on the RF card were built and measured (design notes, RTPS on
        the RF card). The best single stage sweeps 64 to 91 degrees within 6 dB at the five
        corners, short of the 120 degree row, and its 48 to 224 NQS instances make every point
-       of the macro 2 to 17 times slower. The phase that the null needs spreads 55 degrees
-       over the corners, so with 60 degrees of range it falls outside at slow_hot. The loads
-       stay on the default card until a phase element on the RF card covers the null's phase
-       at every corner within the loss and CI budgets.
+       of the macro 2 to 17 times slower. The phase that the null needs spread 55 degrees
+       over the corners, so with 60 degrees of range it fell outside at slow_hot. Emitter
+       coils on both input pairs now cut that spread to 27 degrees. The loads stay on the
+       default card until a phase element on the RF card covers the null's phase at every
+       corner within the loss and CI budgets.
      - ``rtps`` bench prints the load Q (``load_q_*``); pending ``rtps_rf_card``
    * - 19
      - Thin-oxide devices hold the whole supply in power-down: the bias cell's mirror PMOS
@@ -203,7 +204,9 @@ is listed in ``signoff/pending``.
      - The null search prints the path gain margin at every corner. Degeneration in the VGA
        (up to 30 ohm) and in the buffer (8 ohm) narrowed the spread by about 1 dB each but cost
        3.4 dB of gain ahead of the noisy stages, which pushed the added noise past 500 K once the
-       injection coupling made up the gain (design notes). The margin aim of 3 dB is open.
+       injection coupling made up the gain (design notes). Emitter coils, whose lag grows with
+       gm, narrowed the margin's spread to 0.78 to 5.7 dB with k = 0.3 and the added noise at
+       most 277 K. The margin aim of 3 dB is open at slow_hot and fast.
      - ``nullsearch`` figure ``gain_margin_db``; ``cancel_corners``
    * - 22
      - In power-down the PTAT core's Q2a to Q2h hold the whole supply with a floating base, 30 %
