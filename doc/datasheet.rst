@@ -35,13 +35,13 @@ With en high the PTAT core runs at about 60 uA and feeds flat replica currents o
 (VGA) and 198 uA (buffer) and the cascode base vcas. The output mirrors drive their lines
 through thick-oxide cascodes, so no thin-oxide device sees more than 1.25 V at the five
 corners, enabled, disabled or at an edge (soa bench). The VGA carries 3.5 mA and the buffer
-4.0 mA, 8.6 mA in all at typical. The VGA input load is 200 ohm, so most of the path gain sits
+4.0 mA, 8.5 mA in all at typical. The VGA input load is 200 ohm, so most of the path gain sits
 ahead of the phase shifter and the buffer, whose noise then counts less.
 
 Both input pairs return through an emitter coil (40 pH in the VGA, 70 pH in the buffer)
 outside the cells, at the ports emit_dc and emit_return. The coil's lag grows with gm, so it
 offsets the phase drift of the transistors over process and temperature: the phase that the
-null asks of the phase shifter spreads over about 29 degrees of the corners instead of 55.
+null asks of the phase shifter spreads over 27 degrees of the corners instead of 55.
 The injection transformer couples with k = 0.3.
 
 The phase shifter is a lumped coupled-line quadrature coupler with two reflective loads. Each
@@ -63,9 +63,9 @@ Pin currents
 ==============================  ==================  =========================================
 Pin                             Enabled (typical)   Powered down (fast, 1.98 V, 85 C)
 ==============================  ==================  =========================================
-vdd                             8.64 mA             0.16 uA
+vdd                             8.52 mA             0.16 uA
 vgain                           up to 28 uA         under 0.1 nA
-vphase                          up to 0.21 mA       2 nA at the null, 0.34 uA at 1.2 V
+vphase                          up to 0.21 mA       1 nA at the null, 0.34 uA at 1.2 V
 en                              leakage             leakage
 ==============================  ==================  =========================================
 
@@ -78,8 +78,8 @@ step until it is under 1 mV, and ends with the zero of a plane fitted to the las
 disabled point, both candidates and vgain = 0 V at the null's vphase run together at the end:
 the deeper candidate is the null, and the last point gives the path gain margin. A search
 costs about 115 AC points. From the plane fitted to the last grid the search also prints how
-far each control alone may stray from the null before the cancellation falls to 30 dB (4.4 to
-6.0 mV in vphase, 3.0 to 146 mV in vgain over the corners), which sets the resolution a
+far each control alone may stray from the null before the cancellation falls to 30 dB (4.2 to
+32 mV in vphase, 4.1 to 47 mV in vgain over the corners), which sets the resolution a
 control DAC needs.
 
 Null map
