@@ -410,21 +410,21 @@ Crossed corners
 Mismatch
    ``make mismatch`` (``signoff sim signoff/timeslotcanceller.toml nullsearch --corner typical
    --samples 100`` and ``--corner slow_hot --samples 30``) gave, on the schematic with the
-   repaired bias cell and cascodes:
+   emitter coils:
 
    ========  =======  =====================  ===========  =======================
    Corner    Samples  Cancellation           Worst        Path gain margin
    ========  =======  =====================  ===========  =======================
-   typical   100      93.9 to 117.4 dB       sample 48    3.3 to 6.7 dB
-   slow_hot  30       17.2 to 107.9 dB       sample 24    -1.3 to 2.1 dB
+   typical   100      102.9 to 125.2 dB      sample 75    2.2 to 4.4 dB
+   slow_hot  30       26.0 to 138.0 dB       sample 24    -0.44 to 2.26 dB
    ========  =======  =====================  ===========  =======================
 
-   Two slow_hot samples miss 20 dB: sample 24 at 17.2 dB and sample 13 at 19.7 dB. In both the
-   path at vgain = 0 V is short of the leakage (by 1.3 and 0.9 dB), so the search stops at the
-   end of the vgain range instead of at a null. Before the bias and cascode repairs the worst
-   sample gave 20.7 dB. The ten samples at typical that CI runs are unaffected, but the
-   slow_hot record fails, and it is listed in ``signoff/pending``. This is the margin that the
-   3 dB aim asks for.
+   Every sample meets 20 dB. At slow_hot two samples have their path at vgain = 0 V short of
+   the leakage, sample 24 by 0.44 dB and sample 13 by 0.05 dB, so the search stops at the end
+   of the vgain range instead of at a null and finds 26.0 and 44.9 dB. Before the emitter
+   coils the same two samples were 1.3 and 0.9 dB short and missed 20 dB (17.2 and 19.7 dB),
+   and before the bias and cascode repairs the worst sample gave 20.7 dB. The 3 dB margin
+   aim is still unmet at slow_hot.
 
 Phase spread over the corners
    The RTPS transmission phase that the null needs (rtps bench at the null's vphase) spread
