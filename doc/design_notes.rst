@@ -341,6 +341,16 @@ Gain spread against noise
    k = 0.2 were kept then. Emitter coils later narrowed the spread to 0.78 to 5.7 dB (Phase
    spread over the corners), but the 3 dB margin aim is still unmet at slow_hot and fast.
 
+   A third attempt gave the bias currents a rising temperature slope, so that gm falls less at
+   85 C. Moving the VGA mirror to a 57 % PTAT share (41 % before) spreads ivga by 11.5 to
+   14.1 % over temperature (bias_flat allows 20 %) and raised the slow_hot margin from 0.78 to
+   1.02 dB, with 278.5 K at fast (nullsearch, noise). The same slope on ibuf as well gave
+   1.20 dB and 285.8 K, since the buffer's gain costs noise at fast. At slow the new mirror
+   sizes failed the operating point of most null-search points, and a 0.6 % change of MVP
+   alone tipped it either way, on decks that still tried a plain Newton start first. A
+   quarter of a dB does not reach the 3 dB aim, so the flat bias was kept; the aim stands
+   unmet with 0.78 dB at slow_hot and 2.79 dB at fast as its best figures.
+
 Operating point at slow with the emitter coils
    With the emitter coils in place one local grid of the null search at slow stopped after
    dynamic gmin, true gmin and source stepping had failed, and ngspice's transient fallback
