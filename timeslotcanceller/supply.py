@@ -42,7 +42,10 @@ def _deck_body(vdd, gain, phase, data):
 
 
 def measure(env, points):
-    """Enabled current at the first point; the highest powered-down current over all points."""
+    """Enabled current at the first point; the highest powered-down current over all points.
+
+    Both count vdd, en and the control pins, since the host drives all of them.
+    """
     results = []
     for index, (gain, phase) in enumerate(points):
         data = f"supply_{index}.txt"
@@ -50,15 +53,15 @@ def measure(env, points):
         spice.run(spice.deck(f"supply {index}", env, body), env["folder"], f"supply_{index}")
         time, waves = spice.table(env["folder"] / data, len(PINS) + len(PROBES))
         # a source's current flows into its positive node, so the pin draws its negative
-        on = -average(time, waves[0], *ON_WINDOW)
+        on = {pin: -average(time, wave, *ON_WINDOW) for pin, wave in zip(PINS, waves)}
         off = {pin: -average(time, wave, *OFF_WINDOW) for pin, wave in zip(PINS, waves)}
         lines = {name: 1e3 * average(time, wave, *OFF_WINDOW) for name, wave in zip(PROBES, waves[len(PINS):])}
         results.append((on, off, lines))
     return summarise(points, results)
 
 
-def powered_down(parts):
-    """Current drawn in power-down: every driven pin counts, whichever way it flows."""
+def drawn(parts):
+    """Current drawn from the host: every driven pin counts, whichever way it flows."""
     return sum(abs(value) for value in parts.values())
 
 
@@ -66,10 +69,11 @@ def summarise(points, results):
     """Enabled current at the first point, the highest powered-down current over all points."""
     if not results or len(points) != len(results):
         raise SimulationError("supply results do not match the control points")
-    worst = max(results, key=lambda result: powered_down(result[1]))
-    figures = {"idd_on_ma": 1e3 * results[0][0], "idd_off_ua": 1e6 * powered_down(worst[1])}
+    worst = max(results, key=lambda result: drawn(result[1]))
+    figures = {"idd_on_ma": 1e3 * drawn(results[0][0]), "idd_off_ua": 1e6 * drawn(worst[1])}
+    figures.update({f"on_{pin}_ma": 1e3 * value for pin, value in results[0][0].items()})
     for label, (_, off, _) in zip(LABELS, results):
-        figures[f"idd_off_{label}_ua"] = 1e6 * powered_down(off)
+        figures[f"idd_off_{label}_ua"] = 1e6 * drawn(off)
         figures.update({f"off_{label}_{pin}_na": 1e9 * value for pin, value in off.items()})
     figures.update({f"off_{name}": value for name, value in worst[2].items()})
     return figures
