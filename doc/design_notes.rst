@@ -209,6 +209,25 @@ RTPS loads on the RF card
    sources and drains from the ladder starts the phase near vtune = 0 and gave a span of 0.81
    to 0.88 V.
 
+Threshold-tracking gate bias on the default-card loads
+   The same scheme was built on the default-card loads. The gates sit on a diode drop from en
+   (21 fingers of 2.8u/0.7u behind 21.4 kohm, 65 uA at typical), and the sources and drains
+   follow three ladder taps at 0.55, 0.28 and 0.13 of vphase, each held at RF ground by a MIM.
+   On the rtps bench the phase spread over 0.85 to 0.92 V of vphase at the five corners and
+   0.86 to 0.93 V at the crossings, with a range of 137 to 171 degrees, a worst loss of
+   5.06 dB and a largest slope of 0.24 degrees/mV. On the way, 2 kohm gate feeds into the
+   bypassed bias line cost 1 dB of loss (5 kohm kept the load Q at 46), one bias for all three
+   groups left the span at 0.70 to 0.76 V because the drive follows en less Vth, and tap
+   bypass MIMs of 6.6 times the group capacitance pushed the wake-up to 63 ns at slow_hot.
+
+   In the macro the design lost operating points. With twice the final bias current the null
+   search at slow failed points with a transient fallback in the bias cell; at the final
+   current it failed points at slow in several mismatch samples. With every deck going
+   straight to gmin stepping, the sparse solver still failed points at slow, and KLU, which
+   solved those, failed others at fast, slow_hot and one typical sample ("Transient op failed,
+   timestep too small"). The loads with the gates on the ladder taps converge at every corner
+   and sample, so they were kept, and the span stays listed as open in ``signoff/pending``.
+
 Control pins in power-down
    The first switch at the foot of each tap ladder (hv NMOS 10u/0.45u) still let vtune draw
    336 nA at the fast corner with vtune at 1.2 V. The current is gate leakage of the

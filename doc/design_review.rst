@@ -232,7 +232,8 @@ is listed in ``signoff/pending``.
      - moderate
      - The null search prints the control tolerance for 30 dB in each control. A
        threshold-tracking load bias that spreads the phase over 0.85 V or more was built for
-       the RF-card loads (row 18) and waits for them.
+       the RF-card loads (row 18) and on the default-card loads, where it made the macro lose
+       operating points at several corners, so it is not in the design (design notes).
      - ``nullsearch`` figures ``vgain_tolerance_mv``, ``vphase_tolerance_mv``; pending
        ``rtps_span``
    * - 26
