@@ -50,14 +50,16 @@ let core_en_ua = core_edge*1e6
 set core_ramp_ua = $&core_ramp_ua
 set core_en_ua = $&core_en_ua
 
-* slow ramp, checked 2 us after the supply is up; the run goes past 12 us so that the
-* measure point is never the last time point, which rounding can put just short of it
+* slow ramp, checked at the end of the run, 2.2 us after the supply is up. A measure at a
+* fixed time found the point out of the interval at slow and cold in one run, though the same
+* deck found it when run again, so the final point is read instead.
 * The step is held to 5 ns because the core wakes within a few ns, and with 10 ns the
 * solver lost the ibuf load transistor at that edge at ss, 85 C (its self-heating node went
 * to NaN) once the macros carried emitter coils.
 save @q.xslow.xq1.qnpn13g2[ic]
 tran 5n 12.2u 0 5n uic
-meas tran core_slow find @q.xslow.xq1.qnpn13g2[ic] at=12u
+let islow = @q.xslow.xq1.qnpn13g2[ic]
+let core_slow = islow[length(islow) - 1]
 let core_slow_ua = core_slow*1e6
 let core_ua = min($core_ramp_ua, min($core_en_ua, core_slow_ua))
 echo "core_ramp_ua = $core_ramp_ua"
