@@ -71,7 +71,8 @@ en                              leakage             leakage
 
 The vphase current is the two tap ladders (11 kohm each) with the gate leakage of the
 varactors in power-down. The powered-down figure of the specification counts every pin that
-stays driven: 0.50 uA at the fast corner with the controls at 1.2 V (supply bench).
+stays driven: 0.50 uA at the fast corner with the controls at 1.2 V (supply bench). The enabled
+figure counts the same pins, 8.61 mA at typical with the controls at the null.
 
 The null search runs a 7 by 7 grid over the control box, then 3 by 3 grids that halve their
 step until it is under 1 mV, and ends with the zero of a plane fitted to the last grid. The

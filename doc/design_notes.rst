@@ -292,7 +292,10 @@ Start-up bench from rest
    small at the core's wake edge until its step was limited to 10 ns. With the emitter coils in
    the two macros of the same deck, the run with the fault planted stopped the same way at
    slow_hot, where the self-heating node of the ibuf load transistor went to NaN, so the step
-   is now limited to 5 ns (13 s more a corner).
+   is now limited to 5 ns (13 s more a corner). In one clean-clone run the fixed-time measure
+   of the slow ramp then found 12 us out of its interval at slow and cold with 1.98 V, although
+   the run had reached 12.2 us and the same deck measured it when run again, so the bench now
+   reads the last point of the run.
 
 VGA control interface in power-down
    When the bias stops, the PMOS mirror drains of the interface fell to 0 V and M15's drain

@@ -27,32 +27,35 @@ corner or mismatch sample of the run, and the margin is to the specification's l
 
 | Figure | Specification | Worst | Margin | Where | Range over corners |
 |---|---|---|---|---|---|
-| Cancellation at 28 GHz after the null search, typical | at least 30 dB | 104.6 dB | 74.6 dB | typical | |
-| Cancellation, every corner | at least 20 dB | 73.3 dB | 53.3 dB | slow_hot | 73.3 to 104.6 dB |
-| Cancellation, 10 mismatch samples | at least 20 dB | 94.6 dB | 74.6 dB | sample 3 | 94.6 to 109.0 dB |
-| Input P1dB at the null | at least -12 dBm | -11.6 dBm | 0.4 dB | slow | |
-| Added noise at lna_in, referred to the antenna | at most 290 K | 277 K | 13 K | fast | 188 to 277 K |
-| Wake-up to within 10 % of the enabled gain | at most 100 ns | 55.3 ns | 44.7 ns | slow | 32.5 to 55.3 ns |
-| Supply current, enabled | at most 10 mA | 8.64 mA | 1.36 mA | typical | |
+| Cancellation at 28 GHz after the null search, typical | at least 30 dB | 108.5 dB | 78.5 dB | typical | |
+| Cancellation, every corner | at least 20 dB | 99.7 dB | 79.7 dB | fast_cold | 99.7 to 120.7 dB |
+| Cancellation, 10 mismatch samples | at least 20 dB | 103.3 dB | 83.3 dB | sample 9 | 103.3 to 116.4 dB |
+| Input P1dB at the null | at least -12 dBm | -9.3 dBm | 2.7 dB | slow | |
+| Added noise at lna_in, referred to the antenna | at most 290 K | 277 K | 13 K | fast | 158 to 277 K |
+| Wake-up to within 10 % of the enabled gain | at most 100 ns | 42.1 ns | 57.9 ns | slow | 28.6 to 42.1 ns |
+| Supply current, enabled (vdd, en and control pins) | at most 10 mA | 8.61 mA | 1.39 mA | typical | |
 | Powered down, vdd and control pins at 0 V, null, 1.2 V | at most 2 uA | 0.50 uA | 1.50 uA | fast | |
 | PTAT core current after start-up | at least 5 uA | 43.9 uA | 38.9 uA | slow | 43.9 to 85.0 uA |
-| Port mu, 1 to 100 GHz, null and box corners | at least 1 | 1.003 | 0.003 | slow | |
-| RMS on inner nets after a kick and an enable edge | at most 100 uV | 3.5 uV | 96.5 uV | slow_hot | 2.3 to 3.5 uV |
+| Port mu, 1 to 100 GHz, null and box corners | at least 1 | 1.004 | 0.004 | slow | |
+| RMS on inner nets after a kick and an enable edge | at most 100 uV | 4.6 uV | 95.4 uV | slow | 2.3 to 4.6 uV |
 | Largest lv MOS terminal pair over a power cycle | at most 1.32 V | 1.24 V | 0.08 V | slow | 1.00 to 1.24 V |
 | npn13G2 instances past a card limit | none | 0 | | every corner | |
 | Model agreement, band cancellation | at most 10 %, at least 15 dB | not built | | | |
 
-The path gain at vgain = 0 V stands 0.20 dB above the leakage at slow_hot and 4.6 to 9.7 dB
-elsewhere, so slow_hot nulls near the end of the vgain range, and the 30 dB control tolerance
-is 4.4 to 6.0 mV in vphase. The port mu sits just above 1 at 100 GHz, where lna_in sees the
-nearly lossless tank MIM. The RTPS loads are still on the kit's default MOS card, whose
-varactor Q is optimistic; four load designs on the RF card are recorded in the design notes.
-Block rows of the project's own (RTPS range 186 to 217 degrees, loss at most 5.2 dB, VGA range
-at least 24.9 dB, vcas settled within 43 ns, bias currents flat within 3.5 %) are in
-`build/signoff/timeslotcanceller/spec/table.md` after a run, the crossed corners in
-`signoff/crossings.toml`, and the open items in `signoff/pending`. At slow, three points of the
-VGA block bench's vgain sweep reach their operating point only through ngspice's transient
-fallback, which signoff notes; the macro benches converge on their own.
+The path gain at vgain = 0 V stands 0.78 dB above the leakage at slow_hot and 2.8 to 5.7 dB
+elsewhere, short of the 3 dB aim at slow_hot and fast, and the 30 dB control tolerance is 4.2 to
+32 mV in vphase. Emitter coils on the VGA and buffer input pairs hold the phase that the null
+asks of the RTPS within 27 degrees over the corners. The port mu sits just above 1 at 100 GHz,
+where lna_in sees the nearly lossless tank MIM. The RTPS loads are still on the kit's default MOS
+card, whose varactor Q is optimistic; four load designs on the RF card are recorded in the
+design notes. Block rows of the project's own (RTPS range 186 to 217 degrees, loss at most
+5.2 dB, VGA range at least 25.0 dB, vcas settled within 43 ns, bias currents flat within 3.5 %,
+buffer match -11.4 dB or better) are in `build/signoff/timeslotcanceller/spec/table.md` after a
+run, the crossed corners in `signoff/crossings.toml`, and the open items in `signoff/pending`.
+The macro decks go straight to gmin stepping (ngspice's `noopiter`), because the plain Newton
+start never converges on this circuit. At slow, one point of the VGA block bench's vgain sweep
+reaches its operating point only through ngspice's transient fallback, which signoff notes;
+the macro benches converge on their own.
 
 ## Use
 
@@ -61,10 +64,10 @@ Two commands set up and check the design (after the tools below are installed):
     make null      # the main job: null search at the typical corner
     make check     # the tests, then signoff on each configuration in signoff/
 
-`make check` is the test command that CI runs. On 8 cores `.ci/run` took 22.7, 24.8 and 20.4
-minutes on three clean clones with an empty HOME (22.0, 24.0 and 19.9 of them in `make check`)
-and 131, 140 and 120 CPU-minutes in all, which a 2-core machine finishes in about 70 minutes. The macro benches that need the null share one
-search per corner (`build/nullcache`).
+`make check` is the test command that CI runs. On 8 cores the last `.ci/run` on a clean clone
+with an empty HOME took 21.9 minutes (21.1 of them in `make check`) and 129 CPU-minutes in all,
+which a 2-core machine finishes in about 70 minutes. The macro benches that need the null share
+one search per corner (`build/nullcache`).
 `make corners` runs the search, wake-up and noise at all five corners without the full
 sign-off, `make sweeps` runs compression, stability and the safe-operating-area bench at every
 corner, and `make mismatch` runs the null search on 100 mismatch samples at typical and 30 at
