@@ -227,7 +227,7 @@ Threshold-tracking gate bias on the default-card loads
    solved those, failed others at fast, slow_hot and one typical sample ("Transient op failed,
    timestep too small"). The loads with the gates on the ladder taps converge at every corner
    and sample, so they were kept, and the span stays listed as open in ``signoff/pending``.
-   The load on en is what upsets the solution: a point at slow that failed on its own in a
+   The load on en seems to upset the solution: a point at slow that failed on its own in a
    fresh run converged at once when the same bias resistor was fed from a separate source at
    the en level instead of the en pin. A gate bias taken from vdd through an en-driven switch
    should keep the span without loading en.
