@@ -229,8 +229,13 @@ Threshold-tracking gate bias on the default-card loads
    and sample, so they were kept, and the span stays listed as open in ``signoff/pending``.
    The load on en seems to upset the solution: a point at slow that failed on its own in a
    fresh run converged at once when the same bias resistor was fed from a separate source at
-   the en level instead of the en pin. A gate bias taken from vdd through an en-driven switch
-   should keep the span without loading en.
+   the en level instead of the en pin. A version that fed the bias from vdd through a
+   two-stage thick-oxide buffer of en (10u/0.45u output PMOS, a vdd port on the loads) kept
+   the span at 0.84 to 0.92 V on the rtps bench and passed the crossed corners, the typical
+   corner and its ten mismatch samples, fast, slow_hot and fast_cold in the null search. At
+   slow the coarse grid failed dynamic gmin and source stepping at vgain = 1.0 V and vphase =
+   0 V, and ngspice's transient fallback there ran past the bench's ten minutes, so it was
+   not landed either (wt-span2 keeps it).
 
 Control pins in power-down
    The first switch at the foot of each tap ladder (hv NMOS 10u/0.45u) still let vtune draw
