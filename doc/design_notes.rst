@@ -235,7 +235,7 @@ Threshold-tracking gate bias on the default-card loads
    corner and its ten mismatch samples, fast, slow_hot and fast_cold in the null search. At
    slow the coarse grid failed dynamic gmin and source stepping at vgain = 1.0 V and vphase =
    0 V, and ngspice's transient fallback there ran past the bench's ten minutes, so it was
-   not landed either (wt-span2 keeps it).
+   not landed either.
 
 Control pins in power-down
    The first switch at the foot of each tap ladder (hv NMOS 10u/0.45u) still let vtune draw
