@@ -53,8 +53,8 @@ def measure(env, points):
         spice.run(spice.deck(f"supply {index}", env, body), env["folder"], f"supply_{index}")
         time, waves = spice.table(env["folder"] / data, len(PINS) + len(PROBES))
         # a source's current flows into its positive node, so the pin draws its negative
-        on = {pin: -average(time, wave, *ON_WINDOW) for pin, wave in zip(PINS, waves)}
-        off = {pin: -average(time, wave, *OFF_WINDOW) for pin, wave in zip(PINS, waves)}
+        pins = lambda window: {pin: -average(time, wave, *window) for pin, wave in zip(PINS, waves)}
+        on, off = pins(ON_WINDOW), pins(OFF_WINDOW)
         lines = {name: 1e3 * average(time, wave, *OFF_WINDOW) for name, wave in zip(PROBES, waves[len(PINS):])}
         results.append((on, off, lines))
     return summarise(points, results)
