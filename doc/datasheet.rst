@@ -34,9 +34,9 @@ Operation
 With en high the PTAT core runs at about 60 uA and feeds flat replica currents of 175 uA
 (VGA) and 198 uA (buffer) and the cascode base vcas. The output mirrors drive their lines
 through thick-oxide cascodes, so no thin-oxide device sees more than 1.25 V at the five
-corners, enabled, disabled or at an edge (soa bench). The VGA carries 3.5 mA and the buffer
-4.0 mA, 8.5 mA in all at typical. The VGA input load is 200 ohm, so most of the path gain sits
-ahead of the phase shifter and the buffer, whose noise then counts less.
+corners, enabled, disabled or at an en edge with vdd up (soa bench). The VGA carries 3.5 mA
+and the buffer 4.0 mA, 8.5 mA in all at typical. The VGA input load is 200 ohm, so most of
+the path gain sits ahead of the phase shifter and the buffer, whose noise then counts less.
 
 Both input pairs return through an emitter coil (40 pH in the VGA, 70 pH in the buffer)
 outside the cells, at the ports emit_dc and emit_return. The coil's lag grows with gm, so it
@@ -50,12 +50,26 @@ lets each load sweep more than 200 degrees. Three varactor groups per load sit o
 rppd ladder, so they turn on one after another and the phase moves over half a volt or more of
 vphase. Each gate is fed from its tap through 2 kohm, which keeps the ladder off the RF node.
 
+The phase shifter covers 186 to 217 degrees over the corners (rtps bench), not a full turn, so
+a null exists only while the leakage at lna_in, taken relative to the sample at tx_in, has a
+phase within its reach. Every cancellation figure here assumes the leakage phase of the
+duplexer model, whose PA output is in phase with the tone at tx_in. A PA or routing that turns
+the leakage by more than the phase shifter's margin to the nearer end of its range leaves no
+null. For example, a leakage turned 60 degrees ahead of the model's leaves no null at
+slow_hot (null search over both controls with the model's PA source leading the tone by
+60 degrees). The project's runs do not yet print that margin in degrees for each corner.
+
 With en low the bias cell opens its header and takes every bias line and its thin-oxide
 devices to gnd. In the VGA and the buffer an en-driven switch turns the input devices off
 before the cascode bases fall, and a hold network keeps each cascode node up, so that no
-npn13G2 holds the whole supply. Thick-oxide switches open the vgain divider and both tap
-ladders, so the control pins draw only leakage. Supply decoupling (25 pF of MIM, part of it
-behind 7 ohm to damp the bond wire) sits at the two RF supply taps.
+npn13G2 holds the whole supply at an en edge with vdd up. The soa bench cycles en with vdd
+held up and never switches vdd itself, and the device ratings above hold for that case only.
+A vdd step of about 1 ns with en tied to vdd puts nearly the whole supply across the VGA's Q2
+and Q3 and the buffer's cascode for about a nanosecond, past the card's vce_max, because vdd
+arrives through the rail before the bias lifts vcas and the hold network. Thick-oxide
+switches open the vgain divider and both tap ladders, so the control pins draw only leakage.
+Supply decoupling (25 pF of MIM, part of it behind 7 ohm to damp the bond wire) sits at the
+two RF supply taps.
 
 Pin currents
 ------------

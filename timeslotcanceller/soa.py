@@ -1,4 +1,4 @@
-"""Safe operating area over a power cycle: lv MOS terminal pairs and npn13G2 limit reports."""
+"""Safe operating area over an en cycle with vdd up: lv MOS terminal pairs and npn13G2 limit reports."""
 
 import itertools
 import math
@@ -15,7 +15,7 @@ LV_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 TOP = "xdut tx_in tx_out lna_in vgain vphase en vdd 0 timeslotcanceller"
 P1DB_DBM = -12
 
-# power cycle without the tone, a coarse step is enough for the edges
+# en cycle with vdd up and no tone, a coarse step is enough for the edges
 EN_RISE, EN_FALL, CYCLE_END = 10e-9, 110e-9, 160e-9
 CYCLE_STEP = 50e-12
 

@@ -38,8 +38,8 @@ corner or mismatch sample of the run, and the margin is to the specification's l
 | PTAT core current after start-up | at least 5 uA | 43.9 uA | 38.9 uA | slow | 43.9 to 85.0 uA |
 | Port mu, 1 to 100 GHz, null and box corners | at least 1 | 1.004 | 0.004 | slow | |
 | RMS on inner nets after a kick and an enable edge | at most 100 uV | 4.6 uV | 95.4 uV | slow | 2.3 to 4.6 uV |
-| Largest lv MOS terminal pair over a power cycle | at most 1.32 V | 1.24 V | 0.08 V | slow | 1.00 to 1.24 V |
-| npn13G2 instances past a card limit | none | 0 | | every corner | |
+| Largest lv MOS terminal pair, en cycled with vdd up | at most 1.32 V | 1.24 V | 0.08 V | slow | 1.00 to 1.24 V |
+| npn13G2 instances past a card limit, en cycled with vdd up | none | 0 | | every corner | |
 | Model agreement, band cancellation | at most 10 %, at least 15 dB | not built | | | |
 
 The path gain at vgain = 0 V stands 0.78 dB above the leakage at slow_hot and 2.8 to 5.7 dB
@@ -52,6 +52,19 @@ design notes. Block rows of the project's own (RTPS range 186 to 217 degrees, lo
 5.2 dB, VGA range at least 25.0 dB, vcas settled within 43 ns, bias currents flat within 3.5 %,
 buffer match -11.4 dB or better) are in `build/signoff/timeslotcanceller/spec/table.md` after a
 run, the crossed corners in `signoff/crossings.toml`, and the open items in `signoff/pending`.
+
+The two device-rating rows come from the soa bench, which cycles en with vdd held up and never
+switches vdd itself, so they hold for en edges with vdd up only. A vdd step of about 1 ns with
+en tied to vdd puts nearly the whole supply across the VGA's Q2 and Q3 and the buffer's
+cascode for about a nanosecond, past the card's vce_max.
+
+Every cancellation figure assumes the leakage phase of the locked duplexer model, whose PA
+output is in phase with the tone at tx_in. The RTPS range above is not a full turn, so a PA or
+routing that turns the leakage by more than the RTPS's margin to the nearer end of its range
+leaves no null. A leakage turned 60 degrees ahead of the model's leaves no null at
+slow_hot (null search over both controls with the model's PA source leading the tone by
+60 degrees). The project's runs do not yet print that margin in degrees for each corner.
+
 The macro decks go straight to gmin stepping (ngspice's `noopiter`), because the plain Newton
 start never converges on this circuit. At slow, one point of the VGA block bench's vgain sweep
 reaches its operating point only through ngspice's transient fallback, which signoff notes;
