@@ -78,8 +78,8 @@ Two commands set up and check the design (after the tools below are installed):
     make check     # the tests, then signoff on each configuration in signoff/
 
 `make check` is the test command that CI runs. On 8 cores the last `.ci/run` on a clean clone
-with an empty HOME took 22.4 minutes (21.6 of them in `make check`) and 130 CPU-minutes in all,
-which a 2-core machine finishes in about 70 minutes. The macro benches that need the null share
+with an empty HOME took 17.9 minutes (17.2 of them in `make check`) and 106 CPU-minutes in all,
+which a 2-core machine finishes in about 55 minutes. The macro benches that need the null share
 one search per corner (`build/nullcache`).
 `make corners` runs the search, wake-up and noise at all five corners without the full
 sign-off, `make sweeps` runs compression, stability and the safe-operating-area bench at every
