@@ -55,21 +55,20 @@ a null exists only while the leakage at lna_in, taken relative to the sample at 
 phase within its reach. Every cancellation figure here assumes the leakage phase of the
 duplexer model, whose PA output is in phase with the tone at tx_in. A PA or routing that turns
 the leakage by more than the phase shifter's margin to the nearer end of its range leaves no
-null. For example, a leakage turned 60 degrees ahead of the model's leaves no null at
-slow_hot (null search over both controls with the model's PA source leading the tone by
-60 degrees). The project's runs do not yet print that margin in degrees for each corner.
+null. For example, with the model's PA source leading the tone by 60 degrees, a search over
+both controls finds no null at slow_hot. The project's runs do not yet print that margin in
+degrees for each corner.
 
-With en low the bias cell opens its header and takes every bias line and its thin-oxide
-devices to gnd. In the VGA and the buffer an en-driven switch turns the input devices off
-before the cascode bases fall, and a hold network keeps each cascode node up, so that no
-npn13G2 holds the whole supply at an en edge with vdd up. The soa bench cycles en with vdd
-held up and never switches vdd itself, and the device ratings above hold for that case only.
-A vdd step of about 1 ns with en tied to vdd puts nearly the whole supply across the VGA's Q2
-and Q3 and the buffer's cascode for about a nanosecond, past the card's vce_max, because vdd
-arrives through the rail before the bias lifts vcas and the hold network. Thick-oxide
-switches open the vgain divider and both tap ladders, so the control pins draw only leakage.
-Supply decoupling (25 pF of MIM, part of it behind 7 ohm to damp the bond wire) sits at the
-two RF supply taps.
+With en low the bias cell opens its header and takes every bias line and its thin-oxide devices
+to gnd. In the VGA and the buffer an en-driven switch turns the input devices off before the
+cascode bases fall, and a hold network keeps each cascode node up, so that no npn13G2 holds the
+whole supply at an en edge with vdd up, the only case that the soa bench runs, because it never
+switches vdd itself. A vdd step of about 1 ns with en tied to vdd puts nearly the whole supply
+across the VGA's Q2 and Q3 and the buffer's cascode for about a nanosecond, past the card's
+vce_max, because vdd arrives through the rail before the bias lifts vcas and the hold network.
+Thick-oxide switches open the vgain divider and both tap ladders, so the control pins draw only
+leakage. Supply decoupling (25 pF of MIM, part of it behind 7 ohm to damp the bond wire) sits
+at the two RF supply taps.
 
 Pin currents
 ------------

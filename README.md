@@ -61,9 +61,9 @@ cascode for about a nanosecond, past the card's vce_max.
 Every cancellation figure assumes the leakage phase of the locked duplexer model, whose PA
 output is in phase with the tone at tx_in. The RTPS range above is not a full turn, so a PA or
 routing that turns the leakage by more than the RTPS's margin to the nearer end of its range
-leaves no null. A leakage turned 60 degrees ahead of the model's leaves no null at
-slow_hot (null search over both controls with the model's PA source leading the tone by
-60 degrees). The project's runs do not yet print that margin in degrees for each corner.
+leaves no null. With the model's PA source leading the tone by 60 degrees, a search over both
+controls finds no null at slow_hot. The project's runs do not yet print that margin in degrees
+for each corner.
 
 The macro decks go straight to gmin stepping (ngspice's `noopiter`), because the plain Newton
 start never converges on this circuit. At slow, one point of the VGA block bench's vgain sweep
